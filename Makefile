@@ -19,3 +19,6 @@ include $(wildcard mk/*.mk)
 
 clean:
 	rm -rf build
+
+test:
+	python3 -m pytest -q tests

@@ -1,0 +1,63 @@
+kotsar system: whole macro with the controller as kit-cell transistors, three conversions after reset
+
+.include ../spice/kotsar.spice
+.include ../build/ctrl/kotsar_ctrl_cells.spice
+
+* supplies and reference
+* The bench's own buffers sit on a supply of their own, so power counts the macro alone.
+vdd vdd 0 {vdd}
+vbench bench 0 {vdd}
+vss vss 0 0
+vref_source vref_in 0 {vref}
+rref vref_in vref 100
+
+* clock and reset
+vclk clk_in 0 pulse(0 {vdd} 125n 1n 1n 124n 250n)
+xclk clk clk_in bench vss sg13g2_buf_1
+vrst rst_in 0 pwl(0 0 300n 0 301n {vdd})
+xrst rst_n rst_in bench vss sg13g2_buf_1
+
+* inputs: three well-separated levels, each set in the middle of a hold
+* Conversion n tracks from 4.625 + 4n us and samples 1.5 us later.
+.param cm=0.5 d0=-0.7 d1=0.6 d2=0.1
+vinp_source vinp_in 0 pwl(0 {cm+d0/2} 6.625u {cm+d0/2} 6.635u {cm+d1/2} 10.625u {cm+d1/2} 10.635u {cm+d2/2})
+vinn_source vinn_in 0 pwl(0 {cm-d0/2} 6.625u {cm-d0/2} 6.635u {cm-d1/2} 10.625u {cm-d1/2} 10.635u {cm-d2/2})
+rinp vinp_in vinp 1k
+rinn vinn_in vinn 1k
+
+* trim at the mid word 16
+vtrim_high trim_high 0 {vdd}
+vtrim_low trim_low 0 0
+
+* the macro, code outputs loaded by kit buffers
+xdut vinp vinn vref clk rst_n trim_high trim_low trim_low trim_low trim_low
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid vdd vss kotsar
+xload9 load9 code9 bench vss sg13g2_buf_1
+xload8 load8 code8 bench vss sg13g2_buf_1
+xload7 load7 code7 bench vss sg13g2_buf_1
+xload6 load6 code6 bench vss sg13g2_buf_1
+xload5 load5 code5 bench vss sg13g2_buf_1
+xload4 load4 code4 bench vss sg13g2_buf_1
+xload3 load3 code3 bench vss sg13g2_buf_1
+xload2 load2 code2 bench vss sg13g2_buf_1
+xload1 load1 code1 bench vss sg13g2_buf_1
+xload0 load0 code0 bench vss sg13g2_buf_1
+xloadv loadv valid bench vss sg13g2_buf_1
+
+* power over the three conversions after reset
+.save v(xdut.sample) v(valid) v(vinp) v(vinn) v(code9) v(code8) v(code7) v(code6) v(code5)
++ v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd) i(vref_source)
+.tran 10n 16.8u
+.meas tran vdd_current avg i(vdd) from=4.625u to=16.625u
+.meas tran vref_current avg i(vref_source) from=4.625u to=16.625u
+.meas tran power_vdd_uw param='-vdd_current*vdd*1e6'
+.meas tran power_vref_uw param='-vref_current*vref*1e6'
+.meas tran power_uw param='power_vdd_uw+power_vref_uw'
+
+.control
+run
+set wr_vecnames
+set wr_singlescale
+wrdata codes.txt v(xdut.sample) v(valid) v(vinp) v(vinn) v(code9) v(code8) v(code7) v(code6) v(code5)
++ v(code4) v(code3) v(code2) v(code1) v(code0)
+.endc

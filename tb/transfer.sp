@@ -1,0 +1,53 @@
+kotsar transfer: eight DC inputs through the whole converter, controller through d_cosim
+
+.include ../spice/kotsar.spice
+.include cosim_controller.spice
+
+* supplies and reference
+vdd vdd 0 {vdd}
+vss vss 0 0
+vref_source vref_in 0 {vref}
+rref vref_in vref 100
+
+* clock and reset through kit buffers
+vclk clk_in 0 pulse(0 {vdd} 125n 1n 1n 124n 250n)
+xclk clk clk_in vdd vss sg13g2_buf_2
+vrst rst_in 0 pwl(0 0 300n 0 301n {vdd})
+xrst rst_n rst_in vdd vss sg13g2_buf_1
+
+* inputs: a new level in the middle of each hold, through 1 kOhm a side
+* Conversion n tracks from 4.625 + 4n us and samples 1.5 us later.
+.param cm=0.5
+.param d0=-0.875 d1=0.625 d2=-0.375 d3=0.125 d4=-0.125 d5=0.375 d6=-0.625 d7=0.875
+vinp_source vinp_in 0 pwl(0 {cm+d0/2} 6.625u {cm+d0/2} 6.635u {cm+d1/2} 10.625u {cm+d1/2} 10.635u {cm+d2/2}
++ 14.625u {cm+d2/2} 14.635u {cm+d3/2} 18.625u {cm+d3/2} 18.635u {cm+d4/2} 22.625u {cm+d4/2} 22.635u {cm+d5/2}
++ 26.625u {cm+d5/2} 26.635u {cm+d6/2} 30.625u {cm+d6/2} 30.635u {cm+d7/2})
+vinn_source vinn_in 0 pwl(0 {cm-d0/2} 6.625u {cm-d0/2} 6.635u {cm-d1/2} 10.625u {cm-d1/2} 10.635u {cm-d2/2}
++ 14.625u {cm-d2/2} 14.635u {cm-d3/2} 18.625u {cm-d3/2} 18.635u {cm-d4/2} 22.625u {cm-d4/2} 22.635u {cm-d5/2}
++ 26.625u {cm-d5/2} 26.635u {cm-d6/2} 30.625u {cm-d6/2} 30.635u {cm-d7/2})
+rinp vinp_in vinp 1k
+rinn vinn_in vinn 1k
+
+* trim at the mid word 16
+vtrim_high trim_high 0 {vdd}
+vtrim_low trim_low 0 0
+
+* converter
+xctrl clk rst_n comp_p comp_n sample comp_clk
++ dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid cosim_controller
+xcore vinp vinn vref sample comp_clk
++ dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ trim_high trim_low trim_low trim_low trim_low comp_p comp_n vdd vss kotsar_core
+
+.save v(sample) v(valid) v(vinp) v(vinn) v(code9) v(code8) v(code7) v(code6) v(code5)
++ v(code4) v(code3) v(code2) v(code1) v(code0)
+.tran 10n 36.8u
+
+.control
+run
+set wr_vecnames
+set wr_singlescale
+wrdata codes.txt v(sample) v(valid) v(vinp) v(vinn) v(code9) v(code8) v(code7) v(code6) v(code5)
++ v(code4) v(code3) v(code2) v(code1) v(code0)
+.endc
