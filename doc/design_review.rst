@@ -28,7 +28,7 @@ fix now.
        0.5 V value, and the untrimmed offset moves by at most 1 mV over 0 to
        0.5 V.
      - The trim bench prints offset and trim step at 0, 0.25 and 0.5 V at every
-       corner (rows trim_step_spread and offset_cm_drift of our own), and the
+       corner (rows trim_step_spread and offset_cm_shift of our own), and the
        rows trim_code and dc_linearity.
    * - R2
      - A trim step window of 0.6 to 1.5 mV cannot give both range and
@@ -56,8 +56,10 @@ fix now.
      - The target is now a differential droop of at most 0.25 LSB at fast over
        the hold, met with a longer channel or two switches in series. The
        model carries droop where it exceeds its budget.
-     - Sampler bench at fast, droop at mid-scale and near full scale (row
-       sampler_droop of our own), and dc_linearity at fast.
+     - Sampler bench at every corner, droop at mid-scale, near full scale and
+       with the input swung during hold (rows sampler_droop_mid,
+       sampler_droop_full and sampler_droop_swing of our own), and
+       dc_linearity at fast. The swung case misses at fast and is pending.
    * - R5
      - The first conversion after reset tracks with an uncharged boot
        capacitor, so its code can be off by up to about 500 LSB.

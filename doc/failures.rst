@@ -20,7 +20,10 @@ Protection device over-stressed
 Spikes at the sample edges
   The bootstrap's low node dipped below vss at the edges of sample and put
   1.50 V across a device at fast. Resizing four devices brought the peak to
-  1.43 V, which is still above 1.386 V (listed as pending).
+  1.43 V, still above the 1.386 V allowed at fast. In the second cut the
+  inverter that drives the low node takes a delayed copy of sample
+  (sample_d), so the node no longer moves before the boot capacitor is
+  connected, and the peak is 1.364 V at fast.
 
 Slower sample inverter
   A weaker inverter, meant to keep the boot charging switch on longer, shorted
@@ -34,3 +37,94 @@ Sampler bench operating point
 Sampler bench run time
   A 0.5 ns transient step took 35 s a transient. A 5 ns step with the source
   breakpoints cut the three transients to 13 to 17 s in all.
+
+Droop with the input swung during hold
+  With the input driven to the opposite full scale during hold, the held
+  plates drooped by 4.46 LSB at fast with cross-coupled dummy switches,
+  because the off switch then sees up to 1 V across it and its leakage and
+  drain-source coupling no longer cancel. A narrower switch gave 3.29, 2.80
+  and 2.31 LSB, with the on-resistance rising toward its 500 ohm limit. Two
+  switches in series with the middle node pulled to vss gave 1.05 LSB but
+  an on-resistance above the limit. Holding the switch gate below vss gave
+  0.069 LSB but 1.51 V of stress (0.70 LSB with the gate at -0.06 V). The
+  best figure that keeps every other sampler row is 2.31 LSB, so the row
+  stands in the pending list.
+
+Comparator
+----------
+
+SR latch hysteresis
+  A NAND SR latch hung straight on sb and rb loaded them differently
+  depending on its state, which gave millivolts of hysteresis. Two
+  inverters now isolate sb and rb, and a NOR latch follows them.
+
+Trim bits as multi-finger devices
+  A trim bit drawn as one device with 2^k fingers shares one mismatch draw
+  and does not scale its edge capacitance with the count. Each bit is now
+  2^k instances of one unit device.
+
+Metastable hold at long time steps
+  With long time steps the latch stayed metastable at 0.98 mV far longer
+  than it does at a fine step. The decision deck limits the step to 0.1 ns.
+
+Energy per decision
+  The first cut drew about 200 fJ per decision, because the tail kept
+  charging the first-stage nodes toward vdd after the latch had decided. The
+  tail now turns off once s or r rises, which gives 71 to 98 fJ.
+
+Trim step low at 0 V common mode
+  At 0 V common mode the pair runs out of headroom before the first-stage
+  nodes reach the threshold of narrow second-stage inputs, and the trim step
+  there was low. The second-stage inputs are now 3 um wide, so they conduct
+  from about 0.3 V.
+
+Trim step spread at fast
+  At fast the step still changed by more than 10% over the common modes. A
+  longer tail device and an 18 um input pair keep the pair in weak
+  inversion at every common mode.
+
+Input-pair bulk on the tail
+  With the pair's bulk on the tail node the drain junction bias, and so the
+  trim step, moved with the common mode. The bulk now goes to vdd, and the
+  trim units were lengthened to 0.36 um to bring the step back into range.
+
+Operating point of the trim fixture
+  The operating point of the trim fixture fell back to gmin stepping, which
+  took about half the time of every decision. Node sets now start the
+  latches in their reset state.
+
+Decision window too short for a slow comparator
+  With the tail length planted ten times too long, the decision deck ended
+  before the comparator decided, and the measure failed instead of giving a
+  long time. The deck now holds the clock high for 124.6 ns and runs for
+  150 ns, so a slow decision is measured.
+
+Controller
+----------
+
+Icarus and the inside operator
+  The first controller used the inside operator for the bit cycles, which
+  Icarus does not accept. The range is now written as two comparisons.
+
+Verilator multiple drivers
+  Verilator reported a register as driven from more than one block
+  (MULTIDRIVEN). Each register is now written in a single always_ff block.
+
+vlnggen library name
+  vlnggen names its library after the first .v argument, and our sources are
+  .sv. The make rule takes the one library that it leaves behind, and fails
+  if there is not exactly one.
+
+Kit-cell pin order
+  write_spice writes an instance's nodes in its module's port order, which
+  differs from the kit's transistor netlist. The synthesis script reads
+  blackbox modules with the pins in the kit's SPICE order.
+
+Whole converter
+---------------
+
+Time step on the converter benches
+  With a 10 ns maximum step the transfer bench at tt gave 1.61 LSB of
+  largest error, against 0.61 LSB with a 1 ns step, because the DAC steps and
+  the comparator edges were undersampled. The transfer, sine and trimmed
+  decks use 1 ns.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Output codes of a whole-converter run, scored against a line or a sine."""
+"""Output codes of a whole-converter run, scored against a line, a sine or mid-scale."""
 
 import argparse
 import math
@@ -113,7 +113,9 @@ def report(kind, found, frequency, vref, expected):
         raise BadRun(f"{len(found)} codes, {expected} expected")
     times, inputs, codes = zip(*found)
     figures = {"conversions": len(found)}
-    if kind == "sine":
+    if kind == "trimmed":
+        figures["code_from_mid"] = max(abs(code - 2 ** (BITS - 1)) for code in codes)
+    elif kind == "sine":
         amplitude, offset, worst = sine_fit(times, codes, frequency)
         figures |= {"fit_error_lsb": worst, "amplitude_codes": amplitude, "offset_codes": offset}
     else:
@@ -129,7 +131,7 @@ def report(kind, found, frequency, vref, expected):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table")
-    parser.add_argument("kind", choices=["transfer", "sine", "system"])
+    parser.add_argument("kind", choices=["transfer", "sine", "system", "trimmed"])
     parser.add_argument("--conversions", type=int, required=True)
     parser.add_argument("--frequency", type=float)
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))

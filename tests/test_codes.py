@@ -138,3 +138,18 @@ def test_supply_must_be_known(tmp_path):
     done = subprocess.run([sys.executable, str(SCRIPT), str(path), "system", "--conversions", "3"],
                           capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
     assert done.returncode != 0
+
+
+def test_trimmed_distance_from_mid_either_side(tmp_path):
+    below = run(write_run(tmp_path / "below.txt", [512, 509], [0, 0]), "trimmed", "--conversions", 2, "--vdd", VDD)
+    assert figures(below.stdout)["code_from_mid"] == 3
+    above = run(write_run(tmp_path / "above.txt", [514, 511], [0, 0]), "trimmed", "--conversions", 2, "--vdd", VDD)
+    assert figures(above.stdout)["code_from_mid"] == 2
+
+
+def test_inner_column_found_once_only():
+    table = {"time": np.zeros(3), "v(xdut.sample)": np.ones(3)}
+    assert codes.column(table, "sample")[0] == 1
+    table["v(xdut.xother.sample)"] = np.ones(3)
+    with pytest.raises(codes.BadRun):
+        codes.column(table, "sample")

@@ -1,0 +1,50 @@
+kotsar trimmed: shorted inputs at mid-scale with a given trim word, two conversions after reset
+
+.include ../spice/kotsar.spice
+.include cosim_controller.spice
+
+* supplies and reference
+vdd vdd 0 {vdd}
+vss vss 0 0
+vref_source vref_in 0 {vref}
+rref vref_in vref 100
+
+* clock and reset through kit buffers
+vclk clk_in 0 pulse(0 {vdd} 125n 1n 1n 124n 250n)
+xclk clk clk_in vdd vss sg13g2_buf_2
+vrst rst_in 0 pwl(0 0 300n 0 301n {vdd})
+xrst rst_n rst_in vdd vss sg13g2_buf_1
+
+* shorted inputs, each side through its own 1 kOhm
+.param cm=0.5
+vin_source vin 0 {cm}
+rinp vin vinp 1k
+rinn vin vinn 1k
+
+* trim word, offset binary
+.param trim_word=16
+vtrim4 trim4 0 {vdd*(floor(trim_word/16)-2*floor(trim_word/32))}
+vtrim3 trim3 0 {vdd*(floor(trim_word/8)-2*floor(trim_word/16))}
+vtrim2 trim2 0 {vdd*(floor(trim_word/4)-2*floor(trim_word/8))}
+vtrim1 trim1 0 {vdd*(floor(trim_word/2)-2*floor(trim_word/4))}
+vtrim0 trim0 0 {vdd*(trim_word-2*floor(trim_word/2))}
+
+* converter
+xctrl clk rst_n comp_p comp_n sample comp_clk
++ dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid cosim_controller
+xcore vinp vinn vref sample comp_clk
++ dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ trim4 trim3 trim2 trim1 trim0 comp_p comp_n vdd vss kotsar_core
+
+.save v(sample) v(valid) v(vinp) v(vinn) v(code9) v(code8) v(code7) v(code6) v(code5)
++ v(code4) v(code3) v(code2) v(code1) v(code0)
+.tran 1n 12.8u
+
+.control
+run
+set wr_vecnames
+set wr_singlescale
+wrdata codes.txt v(sample) v(valid) v(vinp) v(vinn) v(code9) v(code8) v(code7) v(code6) v(code5)
++ v(code4) v(code3) v(code2) v(code1) v(code0)
+.endc
