@@ -128,3 +128,30 @@ Time step on the converter benches
   largest error, against 0.61 LSB with a 1 ns step, because the DAC steps and
   the comparator edges were undersampled. The transfer, sine and trimmed
   decks use 1 ns.
+
+The system bench stopped with "timestep too small"
+  The system bench, with the controller as kit-cell transistors, stopped at
+  6.75 us with a 10 ns step and at 2.5 us with a 1 ns step, each time a few
+  tenths of a nanosecond into a clock edge. ngspice names the first node in
+  its list that failed to converge, here vref, which does not locate the
+  cause. The operating point also left the comparator's SR latch, which has
+  no reset, at its metastable midpoint (0.57 V on both outputs) until the
+  first comparison. Runs at tt to 8 us or to the end, each changing one
+  thing: itl4=100 stopped at the same moment; a 1e12 ohm shunt on every
+  node at 7.9 us, 1e11 at 7.25 us, 1e10 at 1.4 us; a 200 fF load on vref at
+  3.5 us; KLU lost the operating point; tighter tolerances and first-order
+  integration were stopped after three to five times the normal run time. Starting
+  the latch in one state with .ic, the 1 ns run reached 8.5 us. On top of
+  that, reltol=1e-3 stopped at 2.6 us, trapezoidal integration at 8.4 us,
+  looser abstol and vntol at 11.0 us, gmin=1e-10 at 16.6 us, gmin=1e-9 at
+  7.0 us, gmin=1e-10 with pivrel=1e-2 at 4.5 us, pivrel=1e-1 at 3.1 us,
+  and a 0.5 ns ceiling on
+  the step ran to the end. The deck keeps the .ic and the 0.5 ns ceiling.
+  The cause in the circuit is not found: the controller alone ran 12 us at
+  1 ns without a stop, and the converter with the controller through
+  d_cosim has not stopped in any transfer or sine run.
+
+The system bench ran twice
+  A .meas line beside a control-section run makes batch ngspice run the
+  transient a second time, which doubled the bench's time. The system deck
+  now runs its analysis and its measurements in the control section alone.

@@ -44,18 +44,30 @@ xload1 load1 code1 bench vss sg13g2_buf_1
 xload0 load0 code0 bench vss sg13g2_buf_1
 xloadv loadv valid bench vss sg13g2_buf_1
 
-* power over the three conversions after reset
-.save v(xdut.sample) v(valid) v(vinp) v(vinn) v(code9) v(code8) v(code7) v(code6) v(code5)
-+ v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd) i(vref_source)
-.tran 10n 16.8u
-.meas tran vdd_current avg i(vdd) from=4.625u to=16.625u
-.meas tran vref_current avg i(vref_source) from=4.625u to=16.625u
-.meas tran power_vdd_uw param='-vdd_current*vdd*1e6'
-.meas tran power_vref_uw param='-vref_current*vref*1e6'
-.meas tran power_uw param='power_vdd_uw+power_vref_uw'
+* The comparator's SR latch has no reset. A symmetric operating point leaves it
+* at its metastable midpoint (0.57 V on both outputs at tt), which no silicon
+* holds, and the transient then stopped with "timestep too small" at a clock
+* edge before the first tracking. Start it in one of its two states.
+.ic v(xdut.xcore.outp)={vdd} v(xdut.xcore.outn)=0
 
+* Power over the three conversions after reset. The analysis and its
+* measurements are in the control section alone, because a .meas line beside
+* a control-section run makes batch ngspice run the whole transient twice.
+.save v(xdut.sample) v(valid) v(vinp) v(vinn) v(code9) v(code8) v(code7) v(code6) v(code5)
++ v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd) i(vref_source) v(vdd) v(vref_in)
+
+* The 0.5 ns ceiling on the step is for ngspice, not for accuracy: with 1 ns
+* this deck stopped with "timestep too small" at 8.5 us (failure notes, Whole converter).
 .control
-run
+tran 1n 16.8u 0 0.5n
+meas tran vdd_current avg vdd#branch from=4.625u to=16.625u
+meas tran vref_current avg vref_source#branch from=4.625u to=16.625u
+let power_vdd = -vdd_current * v(vdd)[0] * 1e6
+let power_vref = -vref_current * v(vref_in)[0] * 1e6
+let power = power_vdd + power_vref
+echo "power_vdd_uw = $&power_vdd"
+echo "power_vref_uw = $&power_vref"
+echo "power_uw = $&power"
 set wr_vecnames
 set wr_singlescale
 wrdata codes.txt v(xdut.sample) v(valid) v(vinp) v(vinn) v(code9) v(code8) v(code7) v(code6) v(code5)

@@ -50,15 +50,17 @@ charge, and the first valid code comes from a conversion that tracked.
 
 Every figure below is from the schematics (no layout exists yet) and was made
 by `signoff sim signoff/kotsar.toml BENCH --corner CORNER` on 2026-12-24 with
-the sources of this tree. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
+the sources of this tree, except the system row: it was made on 2026-12-25 by
+ngspice on the deck that `signoff sim` writes for the system bench, with the
+same text as tb/system.sp now holds. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
 -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | dc_linearity | at most 1.5 LSB | 0.61 | 0.75 | 1.33 | transfer |
 | conversion | at most 2 LSB | 0.78 | 1.06 | 1.31 | sine |
-| conversion_typical | at most 2 LSB | SYSTEM_ERROR | | | system |
-| power | at most 10 uW | SYSTEM_POWER | | | system |
+| conversion_typical | at most 2 LSB | 0.50 (fitted gain 1.019) | | | system |
+| power | at most 10 uW | 4.33 (VDD 4.00, VREF 0.33) | | | system |
 | decision_time | at most 50 ns | 6 to 8 | 10.3 to 16.7 | 4 to 4.5 | decision, over 0, 0.25 and 0.5 V |
 | offset_trimmed | within 1.2 mV | -0.46 to 0.50 | -0.38 to 0.35 | -0.54 to 0.59 | trim, 20 samples |
 | offset_untrimmed | printed | sigma 1.66 | sigma 1.49 | sigma 2.08 | trim, 20 samples (mV) |
@@ -121,7 +123,7 @@ CPU time of one run of each bench on this machine, one ngspice thread a run.
 | trim | 20 samples at 3 corners | about 0.4 min a sample |
 | transfer | 3 corners | 6.4 to 7.5 min |
 | sine | 3 corners | 6.3 to 6.7 min |
-| system | tt | SYSTEM_CPU |
+| system | tt | about 30 min (32 min wall beside other runs) |
 | fault comparator_tail_length | decision at 3 corners x 3 common modes | about 0.3 min a run |
 
 ## Files
