@@ -52,7 +52,7 @@ Every figure below is from the schematics (no layout exists yet) and was made
 by `signoff sim signoff/kotsar.toml BENCH --corner CORNER` on 2026-12-24 with
 the sources of this tree, except the system row: it was made on 2026-12-25 by
 ngspice on the deck that `signoff sim` writes for the system bench, with the
-same text as tb/system.sp now holds. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
+same circuit and analysis as tb/system.sp now holds. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
 -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | tt | slow | fast | Bench |
