@@ -125,9 +125,10 @@ Whole converter
 
 Time step on the converter benches
   With a 10 ns maximum step the transfer bench at tt gave 1.61 LSB of
-  largest error, against 0.61 LSB with a 1 ns step, because the DAC steps and
-  the comparator edges were undersampled. The transfer, sine and trimmed
-  decks use 1 ns.
+  largest error, against 0.61 LSB with a 1 ns step, in two `signoff sim`
+  runs of an earlier tree, because the DAC steps and the comparator edges
+  were undersampled. The transfer, sine and trimmed decks use 1 ns. (The
+  transfer bench of the present tree gives 1.25 LSB at tt; see the README.)
 
 The system bench stopped with "timestep too small"
   The system bench, with the controller as kit-cell transistors, stopped at

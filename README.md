@@ -49,19 +49,18 @@ charge, and the first valid code comes from a conversion that tracked.
 ## Results
 
 Every figure below is from the schematics (no layout exists yet) and was made
-by `signoff sim signoff/kotsar.toml BENCH --corner CORNER` on 2026-12-24 with
-the sources of this tree, except the system row: it was made on 2026-12-25 by
-ngspice on the deck that `signoff sim` writes for the system bench, with the
-same circuit and analysis as tb/system.sp now holds. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
--20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
+by the `.ci/run` of commit 4b04f8d on a fresh clone on 2026-12-25, that is by
+`signoff run signoff/kotsar.toml`; the per-corner values are from its
+build/signoff/kotsar/spec/values.csv. The corners are tt (1.2 V, 27 C), slow
+(ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| dc_linearity | at most 1.5 LSB | 0.61 | 0.75 | 1.33 | transfer |
-| conversion | at most 2 LSB | 0.78 | 1.06 | 1.31 | sine |
+| dc_linearity | at most 1.5 LSB | 1.25 | 0.93 | 1.33 | transfer |
+| conversion | at most 2 LSB | 1.25 | 1.06 | 1.31 | sine |
 | conversion_typical | at most 2 LSB | 0.50 (fitted gain 1.019) | | | system |
 | power | at most 10 uW | 4.33 (VDD 4.00, VREF 0.33) | | | system |
-| decision_time | at most 50 ns | 6 to 8 | 10.3 to 16.7 | 4 to 4.5 | decision, over 0, 0.25 and 0.5 V |
+| decision_time | at most 50 ns | 6.2 to 7.9 | 10.3 to 16.7 | 3.9 to 4.5 | decision, over 0, 0.25 and 0.5 V |
 | offset_trimmed | within 1.2 mV | -0.46 to 0.50 | -0.38 to 0.35 | -0.54 to 0.59 | trim, 20 samples |
 | offset_untrimmed | printed | sigma 1.66 | sigma 1.49 | sigma 2.08 | trim, 20 samples (mV) |
 | trim_code | at most 1 code | not run | | | waits for the tester task |
@@ -70,11 +69,17 @@ same circuit and analysis as tb/system.sp now holds. The corners are tt (1.2 V, 
 | logic rows | | not run | | | wait for the logic bench and flow |
 
 The rows of our own that hold the block targets are in signoff/kotsar.toml.
-Two of them are missed and stand in signoff/pending. The trim step between
+Three of them are missed and stand in signoff/pending. The trim step between
 words 15 and 16 spreads from 0.66 to 1.24 mV over the samples and corners
 against its 0.7 to 1.1 mV window, and the sampler's differential droop with
 the input swung to the opposite full scale during hold is 2.31 LSB at fast
 against 0.25 LSB. doc/failures.rst keeps the attempts.
+
+signoff notes that the transfer and sine benches reach their operating point
+only through ngspice's transient fallback. The comparator's SR latch has no
+reset and sits there at its metastable midpoint until the first comparison
+sets it, as a full-swing set or reset input does from any state. The system
+bench starts the latch in one state instead.
 
 ## Sign-off
 
@@ -113,18 +118,21 @@ The PDK is IHP SG13G2 under PDK_ROOT.
 
 ## Run time
 
-CPU time of one run of each bench on this machine, one ngspice thread a run.
+Time of one run of each bench in the `.ci/run` above: eight runs at a time on
+eight cores, one ngspice thread a run, so each run's wall time is close to its
+CPU time. The whole `.ci/run` took 35 minutes (2091 s), of which the system
+bench alone took 31.5; the rest ran beside it.
 
-| Bench | Runs in `signoff run` | CPU each |
+| Bench | Runs in `signoff run` | Minutes each |
 |---|---|---|
-| sampler | 3 corners | about 0.3 min |
-| dac_settle | 3 corners | under 0.1 min |
-| decision | 3 corners x 3 common modes | about 0.3 min |
-| trim | 20 samples at 3 corners | about 0.4 min a sample |
-| transfer | 3 corners | 6.4 to 7.5 min |
-| sine | 3 corners | 6.3 to 6.7 min |
-| system | tt | about 30 min (32 min wall beside other runs) |
-| fault comparator_tail_length | decision at 3 corners x 3 common modes | about 0.3 min a run |
+| sampler | 3 corners | 0.14 to 0.17 |
+| dac_settle | 3 corners | under 0.1 |
+| decision | 3 corners x 3 common modes | 0.20 to 0.25 |
+| trim | 20 samples at 3 corners | 0.12 to 0.28 a sample |
+| transfer | 3 corners | 4.5 to 4.8 |
+| sine | 3 corners | 4.5 to 4.6 |
+| system | tt | 31.5 |
+| fault comparator_tail_length | decision, short runs | 40 s for the whole check |
 
 ## Files
 
