@@ -83,7 +83,9 @@ fix now.
      - low
      - Three conversions after the reset conversion in the system bench,
        faults aimed at short benches, and each bench's CPU time recorded.
-     - The CI log and the run table of the README.
+     - The CI log and the run table of the README. The fresh-clone run of
+       2026-12-25 took 35 minutes on eight cores, 31.5 of them the system
+       bench at a 0.5 ns step ceiling.
    * - S1
      - No configuration checks the comparator layout. A later edit that opens
        a trim wire or loads one first-stage node more than the other would
