@@ -22,3 +22,12 @@ clean:
 
 test:
 	python3 -m pytest -q tests
+
+# Crossings of the specification's ranges, run once outside CI. Both runs are
+# made and kept in build/signoff/, and the target fails if either does.
+.PHONY: crossings
+crossings: all
+	status=0; \
+	signoff run crossings/crossings.toml || status=1; \
+	signoff run crossings/cm_edges.toml || status=1; \
+	exit $$status

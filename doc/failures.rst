@@ -99,6 +99,29 @@ Decision window too short for a slow comparator
   long time. The deck now holds the clock high for 124.6 ns and runs for
   150 ns, so a slow decision is measured.
 
+Trim step window over temperature
+  The trim step between words 15 and 16 missed its 0.7 to 1.1 mV window at
+  some samples of every corner in the CI run of ed1f063 (0.64 to 1.24 mV over
+  20 samples a corner). The window cannot be held as the design stands. A trim
+  capacitor dC on a first-stage node refers to the input as (dC/C)(I/gm) of
+  the input pair, and the pair is kept in weak inversion so that the step does
+  not move with the common mode over a conversion. There I/gm is n kT/q, so
+  the step follows absolute temperature: 358 K over 253 K is 1.41 from -20 to
+  85 C. The mean steps of that run were 0.756 mV at slow (-20 C), 0.934 mV at
+  tt and 1.027 mV at fast (85 C), a ratio of 1.36. The window itself spans a
+  ratio of 1.1/0.7 = 1.57, which leaves a factor of 1.57/1.36 = 1.15, or about
+  7% either side of the centre, for everything else. Unit mismatch alone
+  spreads the step by 15 to 19% within a corner (each trim unit is under a
+  femtofarad), so no centring of the mean fits both ends. Larger trim units
+  would narrow the spread only together with a larger first-stage node, which
+  slows the decision and raises its energy, and a step with less temperature
+  dependence needs the pair out of weak inversion, which brings back the
+  common-mode dependence that the offset_cm_shift and trim_step_spread rows
+  guard. The rows trim_step_cm500 and trim_step_cm0 therefore stay in the
+  pending list with their best figures, and the trim bench prints the trim
+  range against the largest untrimmed offset at each corner, which is what the
+  step window protects.
+
 Controller
 ----------
 
