@@ -1,9 +1,10 @@
 * comparator decision time at 0.98 mV differential, both signs, trim word 16
 
 * Two copies of the comparator see the same 0.98 mV with opposite signs.
-* Each input is a 3.2 pF MIM top plate charged through 2 kohm, and the
-* clock rises 20 ns after the start, so the inputs have settled, and stays
-* high for the 125 ns of a bit cycle's low half.
+* Each input is a 3.2 pF MIM top plate fed through 100 kohm, so the
+* operating point sets it and the kickback stays on it as on the floating
+* top plates. The clock rises 20 ns after the start and stays high for the
+* 125 ns of a bit cycle's low half.
 * The SR latches start in the state opposite to the one they must reach.
 * Word 16 is tied on (trim4 to vdd, the rest to 0). The positive copy has a
 * supply of its own, so its energy per decision can be read.
@@ -16,8 +17,8 @@ vsn sn 0 {vcm - vdiff / 2}
 vck ck0 0 pulse(0 {vdd} 20n 0.2n 0.2n 124.6n 250n)
 
 * positive input, word 16
-rpa sp inpa 2k
-rna sn inna 2k
+rpa sp inpa 100k
+rna sn inna 100k
 xcpa inpa 0 cap_cmim w=46u l=46u
 xcna inna 0 cap_cmim w=46u l=46u
 xcka clka ck0 vdd 0 sg13g2_buf_1
@@ -26,8 +27,8 @@ xlpa ypa outpa vdd 0 sg13g2_buf_1
 xlna yna outna vdd 0 sg13g2_buf_1
 
 * negative input, word 16
-rpb sn inpb 2k
-rnb sp innb 2k
+rpb sn inpb 100k
+rnb sp innb 100k
 xcpb inpb 0 cap_cmim w=46u l=46u
 xcnb innb 0 cap_cmim w=46u l=46u
 xckb clkb ck0 vdd 0 sg13g2_buf_1
@@ -63,7 +64,8 @@ let energy_fj = -charge * 1e15 * $half * 2
 print time_pos_ns time_neg_ns time_ns energy_fj
 
 * Trip point at word 16 by bisection on the positive copy, so an offset is
-* never read as a slow decision. Each run stops once the latch has resolved.
+* never read as a slow decision. Each run stops once the latch has resolved,
+* and a run that ends undecided ends the search without a trip figure.
 set lower = -4m
 set upper = 4m
 repeat 9
@@ -81,7 +83,7 @@ repeat 9
   let swing = v(xpos.rb)[last] - v(xpos.sb)[last]
   if abs(swing) < $half / 2
     echo "no decision at $middle V"
-    let trip_mv = no_decision_in_trip_search
+    quit 1
   end
   if swing > 0
     set upper = $middle
