@@ -372,67 +372,3 @@ C {devices/lab_pin.sym} 2620 1140 0 1 {name=l159 sig_type=std_logic lab=vdd}
 T {0.15u x 0.36u gate capacitors, one instance a unit,
 so each draws its own mismatch. The step is about
 0.75 mV at slow and 1.05 mV at fast} 2900 940 0 0 0.2 0.2 {}
-T {Estimated wire loads} -100 1300 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1400 0 0 {name=CW0 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 0 1370 0 0 {name=l160 sig_type=std_logic lab=fp}
-C {devices/lab_pin.sym} 0 1430 0 0 {name=l161 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 120 1400 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 120 1370 0 0 {name=l162 sig_type=std_logic lab=fn}
-C {devices/lab_pin.sym} 120 1430 0 0 {name=l163 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 1400 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 240 1370 0 0 {name=l164 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 240 1430 0 0 {name=l165 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 360 1400 0 0 {name=CW3 model=cparasitic C=0.5f spiceprefix=X}
-C {devices/lab_pin.sym} 360 1370 0 0 {name=l166 sig_type=std_logic lab=xa}
-C {devices/lab_pin.sym} 360 1430 0 0 {name=l167 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 480 1400 0 0 {name=CW4 model=cparasitic C=0.5f spiceprefix=X}
-C {devices/lab_pin.sym} 480 1370 0 0 {name=l168 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 480 1430 0 0 {name=l169 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1400 0 0 {name=CW5 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 600 1370 0 0 {name=l170 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 600 1430 0 0 {name=l171 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 720 1400 0 0 {name=CW6 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 720 1370 0 0 {name=l172 sig_type=std_logic lab=rb}
-C {devices/lab_pin.sym} 720 1430 0 0 {name=l173 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 840 1400 0 0 {name=CW7 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 840 1370 0 0 {name=l174 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 840 1430 0 0 {name=l175 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 1400 0 0 {name=CW8 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 960 1370 0 0 {name=l176 sig_type=std_logic lab=r}
-C {devices/lab_pin.sym} 960 1430 0 0 {name=l177 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1080 1400 0 0 {name=CW9 model=cparasitic C=0.5f spiceprefix=X}
-C {devices/lab_pin.sym} 1080 1370 0 0 {name=l178 sig_type=std_logic lab=s1}
-C {devices/lab_pin.sym} 1080 1430 0 0 {name=l179 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 1400 0 0 {name=CW10 model=cparasitic C=0.5f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 1370 0 0 {name=l180 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 1200 1430 0 0 {name=l181 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1320 1400 0 0 {name=CW11 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1320 1370 0 0 {name=l182 sig_type=std_logic lab=clkb}
-C {devices/lab_pin.sym} 1320 1430 0 0 {name=l183 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1440 1400 0 0 {name=CW12 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1440 1370 0 0 {name=l184 sig_type=std_logic lab=tg}
-C {devices/lab_pin.sym} 1440 1430 0 0 {name=l185 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1560 1400 0 0 {name=CW13 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1560 1370 0 0 {name=l186 sig_type=std_logic lab=rdy}
-C {devices/lab_pin.sym} 1560 1430 0 0 {name=l187 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1680 1400 0 0 {name=CW14 model=cparasitic C=0.5f spiceprefix=X}
-C {devices/lab_pin.sym} 1680 1370 0 0 {name=l188 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 1680 1430 0 0 {name=l189 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 1400 0 0 {name=CW15 model=cparasitic C=0.5f spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1370 0 0 {name=l190 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 1800 1430 0 0 {name=l191 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1920 1400 0 0 {name=CW16 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1920 1370 0 0 {name=l192 sig_type=std_logic lab=t0b}
-C {devices/lab_pin.sym} 1920 1430 0 0 {name=l193 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2040 1400 0 0 {name=CW17 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 2040 1370 0 0 {name=l194 sig_type=std_logic lab=t1b}
-C {devices/lab_pin.sym} 2040 1430 0 0 {name=l195 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2160 1400 0 0 {name=CW18 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 2160 1370 0 0 {name=l196 sig_type=std_logic lab=t2b}
-C {devices/lab_pin.sym} 2160 1430 0 0 {name=l197 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2280 1400 0 0 {name=CW19 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 2280 1370 0 0 {name=l198 sig_type=std_logic lab=t3b}
-C {devices/lab_pin.sym} 2280 1430 0 0 {name=l199 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 1400 0 0 {name=CW20 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 2400 1370 0 0 {name=l200 sig_type=std_logic lab=t4b}
-C {devices/lab_pin.sym} 2400 1430 0 0 {name=l201 sig_type=std_logic lab=vss}
