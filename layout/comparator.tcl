@@ -298,9 +298,9 @@ set row_c_lower {
     {MT1P p 0.3 0.13 43.5 {t1b trim1 vdd}} {MT0P p 0.3 0.13 46.5 {t0b trim0 vdd}}
 }
 row 9.0 $row_b
-row 18.8 $row_c
+row 19.65 $row_c
 row -9.0 $row_b_lower
-row -21.0 $row_c_lower
+row -22.0 $row_c_lower
 
 # fp and fn buses with the reset devices and second-stage gates on them
 channel {fp 4.2} [list {*}$gates_upper {MR1 D down} {MIB G down}] {fp 15.25}
@@ -325,13 +325,17 @@ proc terminals {devices direction skip} {
     return $list
 }
 
-set upper_tracks {xb 12.3 g1 12.3 r 12.75 rb 13.2 outp 13.65 outn 14.1 sb 14.55 clk 15.0
-                  clkb 15.45 s 15.9 rdy 16.35 tg 16.8 s1 17.25 d1 17.25}
-set lower_tracks {xa -12.3 t4b -12.3 sb -12.75 outn -13.2 outp -13.65 rb -14.1 s -14.55 clk -15.0
-                  s2 -15.45 t3b -15.45 clkb -15.9 t2b -16.35 t1b -16.8 t0b -17.25
-                  trim4 -17.7 trim3 -18.15 trim2 -18.6 trim1 -19.05 trim0 -19.5}
-set risers {sb 52.4 s 53.0 rb 53.6 outp 54.2 outn 54.8 clk 56.0 clkb 55.4}
-set reach_upper [dict create tg -4.2]
+# The differential nets take mirrored levels, so the latch sides are loaded
+# alike; the rest follow on whichever side needs them.
+set upper_tracks {xb 12.3 rb 12.75 sb 13.2 r 13.65 s1 14.1 d1 14.1 outp 14.55 outn 15.0
+                  clk 15.45 clkb 15.9 s 16.35 rdy 16.8 tg 17.25 g1 17.7}
+set lower_tracks {xa -12.3 sb -12.75 rb -13.2 s -13.65 s2 -14.1 outn -14.55 outp -15.0
+                  clk -15.45 clkb -15.9 t3b -16.35 t2b -16.8 t1b -17.25 t0b -17.7
+                  trim4 -18.15 trim3 -18.6 trim2 -19.05 trim1 -19.5 trim0 -19.95 t4b -20.4}
+set risers {outp 52.5 sb 54.0 rb 55.5 outn 57.0 clk 58.5 clkb 60.0 s 61.5}
+# r runs as far as s does below, though nothing above needs it there, so
+# the two latch nodes see the same neighbours.
+set reach_upper [dict create tg -4.2 r [dict get $risers s]]
 set reach_lower {}
 dict for {net x} $risers {
     dict set reach_upper $net $x
@@ -345,14 +349,10 @@ foreach bit {4 3 2 1 0} {
 channel $upper_tracks [list {*}[terminals $row_b up {vss}] {*}[terminals $row_c down {vdd}]] $reach_upper
 channel $lower_tracks [list {*}[terminals $row_b_lower down {vss}] {*}[terminals $row_c_lower up {vdd}]] $reach_lower
 
-riser 52.4 {14.55 -12.75}
-riser 53.0 {15.9 -14.55}
-riser 53.6 {13.2 -14.1}
-riser 54.2 {13.65 -13.65}
-riser 54.8 {14.1 -13.2}
-riser 55.4 {15.45 -15.9}
-riser 56.0 {15.0 -15.0}
-riser -4.2 {4.2 16.8}
+foreach net {sb rb s outp outn clk clkb} {
+    riser [dict get $risers $net] [list [dict get $upper_tracks $net] [dict get $lower_tracks $net]]
+}
+riser -4.2 {4.2 17.25}
 foreach bit {4 3 2 1 0} {
     set column [expr {4 - $bit}]
     set level [expr {0.3 + 0.41 * $bit}]
@@ -366,9 +366,9 @@ foreach bit {4 3 2 1 0} {
 # rails, and the substrate ring around the cell joins the vss rails.
 set left -7.6
 set right [expr {[bit_riser trim 0] + 1.0}]
-set top 21.4
-set bottom -23.6
-foreach sign {1 -1} outer {19.95 22.15} {
+set top 22.25
+set bottom -24.6
+foreach sign {1 -1} outer {20.8 23.15} {
     set outer [expr {$sign * $outer}]
     rect nwell -4.9 [expr {$sign * 1.55}] [expr {$units_right + 1.5}] [expr {$sign * 6.45}]
     rect nwell 17.3 [expr {$outer - $sign * 2.05}] 48.3 [expr {$outer + $sign * 0.5}]
@@ -381,7 +381,7 @@ foreach sign {1 -1} outer {19.95 22.15} {
     ptap 16.8 [expr {$sign * 11.75 - 0.15}] 49.0 [expr {$sign * 11.75 + 0.15}]
     rect metal1 $left [expr {$sign * 11.75 - 0.15}] 16.8 [expr {$sign * 11.75 + 0.15}]
 }
-rect metal2 -5.6 -22.3 -5.4 20.1
+rect metal2 -5.6 -23.3 -5.4 20.95
 rails [lmap item $upper {lindex $item 0}] vdd 6.0
 foreach column {0 9} {
     rails P${column}u vdd 6.0
@@ -390,8 +390,8 @@ foreach column {0 9} {
 rails MTAIL vdd 6.0
 rails [lmap item $row_b {lindex $item 0}] vss 11.75
 rails [lmap item $row_b_lower {lindex $item 0}] vss -11.75
-rails [lmap item $row_c {lindex $item 0}] vdd 19.95
-rails [lmap item $row_c_lower {lindex $item 0}] vdd -22.15
+rails [lmap item $row_c {lindex $item 0}] vdd 20.8
+rails [lmap item $row_c_lower {lindex $item 0}] vdd -23.15
 
 ptap $left $bottom [expr {$left + 0.6}] $top
 ptap [expr {$right - 0.6}] $bottom $right $top
@@ -406,12 +406,12 @@ proc pin {name layer x y} {
 }
 pin inp metal4 -0.6 0
 pin inn metal4 -1.2 0
-pin clk metal4 56.0 0
+pin clk metal4 [dict get $risers clk] 0
 foreach bit {4 3 2 1 0} {
     pin trim$bit metal4 [bit_riser trim $bit] -10.0
 }
-pin outp metal4 54.2 0
-pin outn metal4 54.8 0
+pin outp metal4 [dict get $risers outp] 0
+pin outn metal4 [dict get $risers outn] 0
 pin vdd metal2 -5.5 0
 pin vss metal1 [expr {$left + 0.3}] 0
 
