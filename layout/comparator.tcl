@@ -298,7 +298,7 @@ set row_c_lower {
     {MT1P p 0.3 0.13 43.5 {t1b trim1 vdd}} {MT0P p 0.3 0.13 46.5 {t0b trim0 vdd}}
 }
 row 9.0 $row_b
-row 19.65 $row_c
+row 22.0 $row_c
 row -9.0 $row_b_lower
 row -22.0 $row_c_lower
 
@@ -328,18 +328,25 @@ proc terminals {devices direction skip} {
 # The differential nets take mirrored levels, so the latch sides are loaded
 # alike; the rest follow on whichever side needs them.
 set upper_tracks {xb 12.3 rb 12.75 sb 13.2 r 13.65 s1 14.1 d1 14.1 outp 14.55 outn 15.0
-                  clk 15.45 clkb 15.9 s 16.35 rdy 16.8 tg 17.25 g1 17.7}
+                  clk 15.45 clkb 15.9 tg 16.35 rdy 16.8 s 17.25 g1 17.7}
 set lower_tracks {xa -12.3 sb -12.75 rb -13.2 s -13.65 s2 -14.1 outn -14.55 outp -15.0
                   clk -15.45 clkb -15.9 t3b -16.35 t2b -16.8 t1b -17.25 t0b -17.7
                   trim4 -18.15 trim3 -18.6 trim2 -19.05 trim1 -19.5 trim0 -19.95 t4b -20.4}
-set risers {outp 52.5 sb 54.0 rb 55.5 outn 57.0 clk 58.5 clkb 60.0 s 61.5}
-# r runs as far as s does below, though nothing above needs it there, so
-# the two latch nodes see the same neighbours.
-set reach_upper [dict create tg -4.2 r [dict get $risers s]]
+# The latch and output nets cross right beside the latch, ahead of the
+# logic, in the order outp sb rb outn so both latch nodes have like
+# neighbours. The clocks and s cross past the logic, s well clear of clkb.
+set risers {outp 32.4 sb 33.6 rb 34.8 outn 36.0 clk 52.5 clkb 54.0 s 57.0}
+set reach_upper [dict create tg 44.4]
 set reach_lower {}
 dict for {net x} $risers {
     dict set reach_upper $net $x
     dict set reach_lower $net $x
+}
+# sb and outp run on to the risers of their twins, so each level is as long
+# above the axis as below it
+foreach {net twin} {sb rb outp outn} {
+    dict lappend reach_upper $net [dict get $risers $twin]
+    dict lappend reach_lower $net [dict get $risers $twin]
 }
 foreach bit {4 3 2 1 0} {
     set column [expr {4 - $bit}]
@@ -352,7 +359,10 @@ channel $lower_tracks [list {*}[terminals $row_b_lower down {vss}] {*}[terminals
 foreach net {sb rb s outp outn clk clkb} {
     riser [dict get $risers $net] [list [dict get $upper_tracks $net] [dict get $lower_tracks $net]]
 }
-riser -4.2 {4.2 17.25}
+# tg reaches the tail device round the outside of row C, clear of the latch
+riser 44.4 {16.35 23.7}
+track 23.7 -4.2 44.4
+riser -4.2 {4.2 23.7}
 foreach bit {4 3 2 1 0} {
     set column [expr {4 - $bit}]
     set level [expr {0.3 + 0.41 * $bit}]
@@ -366,9 +376,9 @@ foreach bit {4 3 2 1 0} {
 # rails, and the substrate ring around the cell joins the vss rails.
 set left -7.6
 set right [expr {[bit_riser trim 0] + 1.0}]
-set top 22.25
+set top 24.6
 set bottom -24.6
-foreach sign {1 -1} outer {20.8 23.15} {
+foreach sign {1 -1} outer {23.15 23.15} {
     set outer [expr {$sign * $outer}]
     rect nwell -4.9 [expr {$sign * 1.55}] [expr {$units_right + 1.5}] [expr {$sign * 6.45}]
     rect nwell 17.3 [expr {$outer - $sign * 2.05}] 48.3 [expr {$outer + $sign * 0.5}]
@@ -381,7 +391,7 @@ foreach sign {1 -1} outer {20.8 23.15} {
     ptap 16.8 [expr {$sign * 11.75 - 0.15}] 49.0 [expr {$sign * 11.75 + 0.15}]
     rect metal1 $left [expr {$sign * 11.75 - 0.15}] 16.8 [expr {$sign * 11.75 + 0.15}]
 }
-rect metal2 -5.6 -23.3 -5.4 20.95
+rect metal2 -5.6 -23.3 -5.4 23.3
 rails [lmap item $upper {lindex $item 0}] vdd 6.0
 foreach column {0 9} {
     rails P${column}u vdd 6.0
@@ -390,7 +400,7 @@ foreach column {0 9} {
 rails MTAIL vdd 6.0
 rails [lmap item $row_b {lindex $item 0}] vss 11.75
 rails [lmap item $row_b_lower {lindex $item 0}] vss -11.75
-rails [lmap item $row_c {lindex $item 0}] vdd 20.8
+rails [lmap item $row_c {lindex $item 0}] vdd 23.15
 rails [lmap item $row_c_lower {lindex $item 0}] vdd -23.15
 
 ptap $left $bottom [expr {$left + 0.6}] $top
