@@ -99,6 +99,51 @@ Decision window too short for a slow comparator
   long time. The deck now holds the clock high for 124.6 ns and runs for
   150 ns, so a slow decision is measured.
 
+Decision bench carried on after a hang
+  The trip search echoed "no decision" and went on bisecting, and its
+  2 kohm inputs let the kickback settle within a few ns. A run that ends
+  undecided now ends the search with no trip figure, and the inputs are fed
+  through 100 kohm as in the trim fixture. At tt on the schematic the
+  decision time stayed at 6.2 to 7.9 ns and the trip point at 0.54 to
+  0.55 mV (`signoff sim signoff/kotsar.toml decision --corner tt`).
+
+Generator vias on narrow devices
+  The kit's MOS generator with its default vias draws Via1 and Metal2 on
+  every contact, which broke M1.b, M2.b and V1.b on the 0.15 um devices
+  (kit KLayout deck through signoff). The layout draws the devices with no
+  vias and takes each terminal out sideways on Metal1 to a via of its own.
+
+Minimum areas and well margins in the first layout
+  The first GDS failed M1.d on every unused gate contact, M2.d on short
+  stubs, NW.e where a well tie met the well edge, NW.f where the substrate
+  ring came within 0.1 um of the trim well, and M3.b between the pair gate
+  tracks. Unused gate contacts get a Metal1 pad, short stubs are lengthened
+  past their via, the ties stop 0.3 um inside the well, the ring moved out
+  and the gate tracks are 0.45 um apart.
+
+fp and fn wiring mismatch
+  The first clean layout gave 32.40 fF on fp and 32.72 fF on fn
+  (`signoff extract signoff/comparator.toml comparator`), because the
+  risers of the trim bits crossed the fn bus and not the fp bus, and 4.8 fF
+  of each came from a clkb track beside the buses. The bit risers now run
+  past the end of the buses and the reset gates take clkb from the channel
+  above the second stage. That left 29.01 and 28.86 fF, with 0.2 fF from
+  fn to t4b that went away once the lower t4b track no longer shared a
+  level with xa. The layout gives 29.10 fF on fp and 29.12 fF on fn.
+
+Latch offset in the extracted comparator
+  With fp and fn matched, the positive copy of the decision bench still
+  decided the wrong way at tt and fast on the extracted comparator, and at
+  slow the trip point moved to 0.79 to 0.95 mV (schematic 0.43 to 0.45 mV),
+  because sb and rb differed by 0.5 to 1.8 fF. Their tracks had different
+  neighbours above and below the axis, their risers sat next to s and clkb
+  past the logic, and tg crossed the latch on one side only. The latch and
+  output nets now cross beside the latch on mirrored levels of equal length,
+  row C mirrors row C' and tg goes round the outside. sb and rb carry
+  24.60 fF each, and the trip point on the extracted comparator is 0.59 to
+  0.60 mV at tt, 0.38 to 0.41 mV at slow and 0.91 mV at fast
+  (`signoff sim signoff/comparator.toml decision --corner tt`, slow, fast).
+
 Controller
 ----------
 
