@@ -1,5 +1,4 @@
-# Comparator layout, drawn with the kit's device generators and written to GDS.
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/comparator.tcl
+# Comparator layout for Magic with the kit's rc file (make build/gds/comparator.gds)
 
 set out [expr {[info exists env(LAYOUT_GDS)] ? $env(LAYOUT_GDS) : "build/gds/comparator.gds"}]
 cellname rename (UNNAMED) comparator
@@ -173,9 +172,9 @@ proc rails {names net y} {
 }
 
 # Input pair
-# Two rows of eight fingers a side, ABBAABBA over BAABBAAB, with a dummy at
-# each end. The rows are mirror images about y = 0 with M1 and M2 swapped,
-# so fp and fn see the same wiring.
+# Eight 2.25 um fingers a side in two rows, ABBAABBA over BAABBAAB, with a
+# dummy at each end of both rows. The rows are mirror images about y = 0
+# with M1 and M2 exchanged, so fp and fn see the same wiring.
 
 set pitch 1.5
 set upper {}

@@ -3,6 +3,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout
 layout: build/gds/comparator.gds
+all: layout
 
 build/gds/comparator.gds: layout/comparator.tcl
 	@mkdir -p build/gds
