@@ -325,16 +325,17 @@ proc terminals {devices direction skip} {
 }
 
 # The differential nets take mirrored levels, so the latch sides are loaded
-# alike; the rest follow on whichever side needs them.
-set upper_tracks {xb 12.3 rb 12.75 sb 13.2 r 13.65 s1 14.1 d1 14.1 outp 14.55 outn 15.0
-                  clk 15.45 clkb 15.9 tg 16.35 rdy 16.8 s 17.25 g1 17.7}
-set lower_tracks {xa -12.3 sb -12.75 rb -13.2 s -13.65 s2 -14.1 outn -14.55 outp -15.0
-                  clk -15.45 clkb -15.9 t3b -16.35 t2b -16.8 t1b -17.25 t0b -17.7
+# alike, and only the clocks sit next to sb and rb. Nets that switch once
+# the latch has decided stay a level away, because their coupling back onto
+# sb and rb moved the trip point by millivolts.
+set upper_tracks {xb 12.3 rb 12.75 sb 13.2 clk 13.65 clkb 14.1 r 14.55 s1 15.0 d1 15.0
+                  outp 15.45 outn 15.9 tg 16.35 rdy 16.8 s 17.25 g1 17.7}
+set lower_tracks {xa -12.3 sb -12.75 rb -13.2 clk -13.65 clkb -14.1 s -14.55 s2 -15.0
+                  outn -15.45 outp -15.9 t3b -16.35 t2b -16.8 t1b -17.25 t0b -17.7
                   trim4 -18.15 trim3 -18.6 trim2 -19.05 trim1 -19.5 trim0 -19.95 t4b -20.4}
-# The latch and output nets cross right beside the latch, ahead of the
-# logic, in the order outp sb rb outn so both latch nodes have like
-# neighbours. The clocks and s cross past the logic, s well clear of clkb.
-set risers {outp 32.4 sb 33.6 rb 34.8 outn 36.0 clk 52.5 clkb 54.0 s 57.0}
+# sb and rb cross right beside the latch, and the outputs a few um further
+# on. The clocks and s cross past the logic, s well clear of clkb.
+set risers {sb 33.0 rb 34.2 outp 38.4 outn 39.6 clk 52.5 clkb 54.0 s 57.0}
 set reach_upper [dict create tg 44.4]
 set reach_lower {}
 dict for {net x} $risers {
