@@ -38,6 +38,7 @@ proc via3 {x y} {
 array set shape {
     n,0.15,0.13 {0.285 0.37 0.52}   n,0.5,0.13 {0.255 0.47 0.62}   n,3,0.3 {0.34 1.72 1.87}
     p,0.15,0.9  {0.67 0.305 0.46}   p,2.25,0.2 {0.29 1.345 1.495}  p,0.5,0.13 {0.255 0.47 0.62}
+    p,0.25,0.36 {0.4 0.345 0.495}
     p,0.3,0.13  {0.255 0.37 0.52}   p,0.15,0.13 {0.285 0.37 0.52}  p,0.15,0.36 {0.4 0.305 0.46}
 }
 
@@ -228,8 +229,8 @@ set unit 0
 foreach bit {4 3 2 1 0} {
     for {set index 0} {$index < (1 << $bit)} {incr index} {
         set x [expr {17.5 + 1.8 * $unit}]
-        lappend upper [list UB${bit}_$index p 0.15 0.36 $x [list t${bit}b fp t${bit}b]]
-        lappend lower [list UA${bit}_$index p 0.15 0.36 $x [list trim$bit fn trim$bit]]
+        lappend upper [list UB${bit}_$index p 0.25 0.36 $x [list t${bit}b fp t${bit}b]]
+        lappend lower [list UA${bit}_$index p 0.25 0.36 $x [list trim$bit fn trim$bit]]
         incr unit
     }
 }

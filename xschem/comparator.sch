@@ -263,12 +263,12 @@ C {devices/lab_pin.sym} 1340 690 0 0 {name=l94 sig_type=std_logic lab=trim0}
 N 1420 630 1420 690 {lab=t0b}
 N 1420 690 1420 750 {lab=t0b}
 C {devices/lab_pin.sym} 1420 690 0 1 {name=l95 sig_type=std_logic lab=t0b}
-C {lv_pmos.sym} 1400 960 0 0 {name=MUA0[0:0] w=0.15u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 1400 960 0 0 {name=MUA0[0:0] w=0.25u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 930 0 1 {name=l96 sig_type=std_logic lab=trim0}
 C {devices/lab_pin.sym} 1380 960 0 0 {name=l97 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} 1420 990 0 1 {name=l98 sig_type=std_logic lab=trim0}
 C {devices/lab_pin.sym} 1420 960 0 1 {name=l99 sig_type=std_logic lab=vdd}
-C {lv_pmos.sym} 1400 1140 0 0 {name=MUB0[0:0] w=0.15u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 1400 1140 0 0 {name=MUB0[0:0] w=0.25u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1110 0 1 {name=l100 sig_type=std_logic lab=t0b}
 C {devices/lab_pin.sym} 1380 1140 0 0 {name=l101 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 1420 1170 0 1 {name=l102 sig_type=std_logic lab=t0b}
@@ -287,12 +287,12 @@ C {devices/lab_pin.sym} 1640 690 0 0 {name=l108 sig_type=std_logic lab=trim1}
 N 1720 630 1720 690 {lab=t1b}
 N 1720 690 1720 750 {lab=t1b}
 C {devices/lab_pin.sym} 1720 690 0 1 {name=l109 sig_type=std_logic lab=t1b}
-C {lv_pmos.sym} 1700 960 0 0 {name=MUA1[1:0] w=0.15u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 1700 960 0 0 {name=MUA1[1:0] w=0.25u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 930 0 1 {name=l110 sig_type=std_logic lab=trim1}
 C {devices/lab_pin.sym} 1680 960 0 0 {name=l111 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} 1720 990 0 1 {name=l112 sig_type=std_logic lab=trim1}
 C {devices/lab_pin.sym} 1720 960 0 1 {name=l113 sig_type=std_logic lab=vdd}
-C {lv_pmos.sym} 1700 1140 0 0 {name=MUB1[1:0] w=0.15u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 1700 1140 0 0 {name=MUB1[1:0] w=0.25u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1110 0 1 {name=l114 sig_type=std_logic lab=t1b}
 C {devices/lab_pin.sym} 1680 1140 0 0 {name=l115 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 1720 1170 0 1 {name=l116 sig_type=std_logic lab=t1b}
@@ -311,12 +311,12 @@ C {devices/lab_pin.sym} 1940 690 0 0 {name=l122 sig_type=std_logic lab=trim2}
 N 2020 630 2020 690 {lab=t2b}
 N 2020 690 2020 750 {lab=t2b}
 C {devices/lab_pin.sym} 2020 690 0 1 {name=l123 sig_type=std_logic lab=t2b}
-C {lv_pmos.sym} 2000 960 0 0 {name=MUA2[3:0] w=0.15u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 2000 960 0 0 {name=MUA2[3:0] w=0.25u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 930 0 1 {name=l124 sig_type=std_logic lab=trim2}
 C {devices/lab_pin.sym} 1980 960 0 0 {name=l125 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} 2020 990 0 1 {name=l126 sig_type=std_logic lab=trim2}
 C {devices/lab_pin.sym} 2020 960 0 1 {name=l127 sig_type=std_logic lab=vdd}
-C {lv_pmos.sym} 2000 1140 0 0 {name=MUB2[3:0] w=0.15u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 2000 1140 0 0 {name=MUB2[3:0] w=0.25u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1110 0 1 {name=l128 sig_type=std_logic lab=t2b}
 C {devices/lab_pin.sym} 1980 1140 0 0 {name=l129 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 2020 1170 0 1 {name=l130 sig_type=std_logic lab=t2b}
@@ -335,12 +335,12 @@ C {devices/lab_pin.sym} 2240 690 0 0 {name=l136 sig_type=std_logic lab=trim3}
 N 2320 630 2320 690 {lab=t3b}
 N 2320 690 2320 750 {lab=t3b}
 C {devices/lab_pin.sym} 2320 690 0 1 {name=l137 sig_type=std_logic lab=t3b}
-C {lv_pmos.sym} 2300 960 0 0 {name=MUA3[7:0] w=0.15u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 2300 960 0 0 {name=MUA3[7:0] w=0.25u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2320 930 0 1 {name=l138 sig_type=std_logic lab=trim3}
 C {devices/lab_pin.sym} 2280 960 0 0 {name=l139 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} 2320 990 0 1 {name=l140 sig_type=std_logic lab=trim3}
 C {devices/lab_pin.sym} 2320 960 0 1 {name=l141 sig_type=std_logic lab=vdd}
-C {lv_pmos.sym} 2300 1140 0 0 {name=MUB3[7:0] w=0.15u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 2300 1140 0 0 {name=MUB3[7:0] w=0.25u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2320 1110 0 1 {name=l142 sig_type=std_logic lab=t3b}
 C {devices/lab_pin.sym} 2280 1140 0 0 {name=l143 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 2320 1170 0 1 {name=l144 sig_type=std_logic lab=t3b}
@@ -359,16 +359,17 @@ C {devices/lab_pin.sym} 2540 690 0 0 {name=l150 sig_type=std_logic lab=trim4}
 N 2620 630 2620 690 {lab=t4b}
 N 2620 690 2620 750 {lab=t4b}
 C {devices/lab_pin.sym} 2620 690 0 1 {name=l151 sig_type=std_logic lab=t4b}
-C {lv_pmos.sym} 2600 960 0 0 {name=MUA4[15:0] w=0.15u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 2600 960 0 0 {name=MUA4[15:0] w=0.25u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2620 930 0 1 {name=l152 sig_type=std_logic lab=trim4}
 C {devices/lab_pin.sym} 2580 960 0 0 {name=l153 sig_type=std_logic lab=fn}
 C {devices/lab_pin.sym} 2620 990 0 1 {name=l154 sig_type=std_logic lab=trim4}
 C {devices/lab_pin.sym} 2620 960 0 1 {name=l155 sig_type=std_logic lab=vdd}
-C {lv_pmos.sym} 2600 1140 0 0 {name=MUB4[15:0] w=0.15u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 2600 1140 0 0 {name=MUB4[15:0] w=0.25u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2620 1110 0 1 {name=l156 sig_type=std_logic lab=t4b}
 C {devices/lab_pin.sym} 2580 1140 0 0 {name=l157 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 2620 1170 0 1 {name=l158 sig_type=std_logic lab=t4b}
 C {devices/lab_pin.sym} 2620 1140 0 1 {name=l159 sig_type=std_logic lab=vdd}
-T {0.15u x 0.36u gate capacitors, one instance a unit,
-so each draws its own mismatch. The step is about
-0.75 mV at slow and 1.05 mV at fast} 2900 940 0 0 0.2 0.2 {}
+T {0.25u x 0.36u gate capacitors, one instance a unit,
+so each draws its own mismatch. Sized for the drawn
+fp and fn, about 29 fF of wiring each: the step is
+0.7 mV at slow and 1.05 mV at fast, extracted} 2900 940 0 0 0.2 0.2 {}
