@@ -144,6 +144,24 @@ Latch offset in the extracted comparator
   0.60 mV at tt, 0.38 to 0.41 mV at slow and 0.91 mV at fast
   (`signoff sim signoff/comparator.toml decision --corner tt`, slow, fast).
 
+Trim step on the extracted comparator
+  On the first extracted comparator the trim step at tt went from -0.54 to
+  0.92 mV over 20 samples, 9 of them outside 0.7 to 1.1 mV
+  (`signoff sim signoff/kotsar.toml trim --corner tt`). Rerunning one
+  sample with the same seed gave -0.54 mV with the wiring capacitors and
+  1.07 mV without them, and removing either the latch-node or the
+  output-node capacitors alone brought it back, so the coupling of outp,
+  outn, s and r onto sb and rb was at fault (1.4 fF from the outp riser
+  beside the sb riser). The output nets now keep a level and a few um away
+  from the latch nodes, which gave 0.51 to 0.92 mV. The rest of the shortfall
+  came from the 29 fF of wiring on fp and fn, which the 0.15 um units were
+  not sized for. The units are now 0.25 um wide, and the step on the
+  extracted comparator is 0.73 to 0.99 mV at tt over 20 samples, and 0.69
+  to 0.75 mV at slow and 1.03 to 1.05 mV at fast without mismatch. The
+  trip point at word 16 moved with the larger step to 0.57 to 0.62 mV at
+  tt, 0.40 to 0.45 mV at slow and 0.80 to 0.82 mV at fast
+  (`signoff run signoff/comparator.toml`).
+
 Controller
 ----------
 
