@@ -162,6 +162,15 @@ Trim step on the extracted comparator
   tt, 0.40 to 0.45 mV at slow and 0.80 to 0.82 mV at fast
   (`signoff run signoff/comparator.toml`).
 
+Undecided runs of the trim fixture at slow
+  On the extracted comparator with 0.25 um units, 5 of the 20 samples of
+  `signoff sim signoff/kotsar.toml trim --corner slow` ended with "no
+  decision", because each run of the trim search stops at 40 ns and the
+  comparator takes 21 to 32 ns at slow even at 0.98 mV, longer near the
+  trip point. The other 15 samples gave steps of 0.60 to 0.79 mV. The stop
+  in the trim fixture has to grow towards the 100 ns for which its clock
+  stays high, or the latch nodes have to lose wiring; neither is done yet.
+
 Controller
 ----------
 
