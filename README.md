@@ -46,6 +46,23 @@ charge, and the first valid code comes from a conversion that tracked.
 | code9 to code0 | out | result, offset binary (512 at zero input), held for a conversion |
 | valid | out | high for one cycle when the code is loaded |
 
+## Operating conditions
+
+| Quantity | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| Supply (vdd) | 1.08 | 1.2 | 1.32 | V |
+| Reference (vref) | | 1.0 | | V |
+| Temperature | -20 | 27 | 85 | C |
+| Input common mode | 0.48 | 0.5 | 0.52 | V |
+| Input, each pin | 0 | | 1.0 | V |
+| Clock (clk) | | 4 | | MHz |
+| Conversion rate | | 250 | | kS/s |
+| Trim word | 0 | 16 | 31 | |
+
+The full scale is plus or minus G times vref differential, where
+G = Ctot/(Ctot + Cp) is the gain loss from the top-plate parasitic, so
+full-scale test tones are set at -0.5 dBFS of the measured range.
+
 ## Results
 
 Every figure below is from the schematics (no layout exists yet) and was made
