@@ -10,13 +10,16 @@ T {Boot capacitor} 200 -360 0 0 0.4 0.4 {}
 T {CB, 300 fF, against about 25 fF on the gate} 440 -10 0 0 0.2 0.2 {}
 T {Gate drive} 560 -360 0 0 0.4 0.4 {}
 T {weak, MN1 overpowers it} 620 -110 0 0 0.2 0.2 {}
+T {3u so the gate follows boot_p down, 4u latched the hold at fast} 980 -150 0 0 0.2 0.2 {}
+T {3u, holds boot_n as the gate charges} 420 250 0 0 0.2 0.2 {}
 T {Gate discharge} 1140 -480 0 0 0.4 0.4 {}
 T {narrow, gate_mid falls no faster than the gate} 1220 -320 0 0 0.2 0.2 {}
 T {Sampling switch} 1260 40 0 0 0.4 0.4 {}
+T {Boot input} 920 330 0 0 0.4 0.4 {}
+T {on sample_e and sample_d, so boot_n leaves vin before MB pulls it} 900 360 0 0 0.2 0.2 {}
 T {minimum length leaks least when off} 1320 210 0 0 0.2 0.2 {}
 T {Sample inverters} 0 340 0 0 0.4 0.4 {}
-T {wide, MB turns on at once in hold} 420 440 0 0 0.2 0.2 {}
-T {slows sample_d on purpose} 600 480 0 0 0.2 0.2 {}
+T {9.8 fF on purpose, MB holds boot_n while the gate charges} 470 540 0 0 0.2 0.2 {}
 T {Wire loads} 0 620 0 0 0.4 0.4 {}
 N 400 -180 400 -120 {lab=boot_p}
 N 400 -120 400 -30 {lab=boot_p}
@@ -26,7 +29,9 @@ N 400 30 400 120 {lab=boot_n}
 N 400 120 400 180 {lab=boot_n}
 N 400 120 600 120 {lab=boot_n}
 N 600 120 780 120 {lab=boot_n}
-N 780 120 1100 120 {lab=boot_n}
+N 780 120 1000 120 {lab=boot_n}
+N 1000 120 1100 120 {lab=boot_n}
+N 1000 120 1000 150 {lab=boot_n}
 N 1100 120 1100 150 {lab=boot_n}
 N 600 -60 600 0 {lab=boot_g}
 N 600 0 600 60 {lab=boot_g}
@@ -43,7 +48,9 @@ N 1200 -120 1200 20 {lab=gate}
 N 1200 -260 1200 -220 {lab=gate_mid}
 N 1200 -220 1200 -180 {lab=gate_mid}
 N 1200 -220 1380 -220 {lab=gate_mid}
-N 980 280 1100 280 {lab=vin}
+N 900 280 1000 280 {lab=vin}
+N 1000 280 1100 280 {lab=vin}
+N 1000 210 1000 280 {lab=vin}
 N 1100 210 1100 280 {lab=vin}
 N 1100 280 1300 280 {lab=vin}
 N 1300 280 1300 230 {lab=vin}
@@ -70,7 +77,15 @@ N 380 410 380 430 {lab=sample_d}
 N 380 430 380 450 {lab=sample_d}
 N 380 430 560 430 {lab=sample_d}
 N 560 430 600 430 {lab=sample_d}
-C {devices/ipin.sym} 980 280 0 0 {name=p1 lab=vin}
+N 600 430 700 430 {lab=sample_d}
+N 700 380 700 430 {lab=sample_d}
+N 700 430 700 480 {lab=sample_d}
+N 700 380 740 380 {lab=sample_d}
+N 700 480 740 480 {lab=sample_d}
+N 780 410 780 430 {lab=sample_e}
+N 780 430 780 450 {lab=sample_e}
+N 780 430 840 430 {lab=sample_e}
+C {devices/ipin.sym} 900 280 0 0 {name=p1 lab=vin}
 C {devices/iopin.sym} 1660 100 0 0 {name=p2 lab=top}
 C {devices/ipin.sym} 20 -420 0 0 {name=p3 lab=sample}
 C {devices/iopin.sym} 20 -390 0 0 {name=p4 lab=vdd}
@@ -80,21 +95,24 @@ C {devices/lab_pin.sym} 1300 200 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lv_pmos.sym} 1480 200 2 1 {name=MP w=3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 200 0 0 {name=l7 sig_type=std_logic lab=sample_b}
 C {devices/lab_pin.sym} 1500 200 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {lv_nmos.sym} 1080 180 2 1 {name=MI w=2u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 180 0 0 {name=l9 sig_type=std_logic lab=gate}
+C {lv_nmos.sym} 1080 180 2 1 {name=MI w=1u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1060 180 0 0 {name=l9 sig_type=std_logic lab=sample_e}
+C {lv_pmos.sym} 980 180 2 1 {name=MJ w=1u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 960 180 0 0 {name=l64 sig_type=std_logic lab=sample_d}
+C {devices/lab_pin.sym} 1000 180 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1100 180 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CB model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lv_pmos.sym} 380 -210 0 0 {name=MC w=1u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 400 -240 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 360 -210 0 0 {name=l12 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 400 -210 0 1 {name=l13 sig_type=std_logic lab=boot_p}
-C {lv_nmos.sym} 380 210 0 0 {name=MB w=2u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 380 210 0 0 {name=MB w=3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 360 210 0 0 {name=l14 sig_type=std_logic lab=sample_d}
 C {devices/lab_pin.sym} 400 240 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 400 210 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 400 -120 0 0 {name=l17 sig_type=std_logic lab=boot_p}
 C {devices/lab_pin.sym} 400 120 0 0 {name=l18 sig_type=std_logic lab=boot_n}
-C {lv_pmos.sym} 940 -90 0 0 {name=MT w=2u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 940 -90 0 0 {name=MT w=3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 960 -90 0 1 {name=l19 sig_type=std_logic lab=boot_p}
 C {lv_pmos.sym} 580 -90 0 0 {name=MK w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 560 -90 0 0 {name=l20 sig_type=std_logic lab=gate}
@@ -127,16 +145,23 @@ C {devices/lab_pin.sym} 160 510 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 160 480 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 60 430 0 0 {name=l41 sig_type=std_logic lab=sample}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l42 sig_type=std_logic lab=sample_b}
-C {lv_pmos.sym} 360 380 0 0 {name=MIP2 w=3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 360 380 0 0 {name=MIP2 w=1.5u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 350 0 1 {name=l43 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 380 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {lv_nmos.sym} 360 480 0 0 {name=MIN2 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 510 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 380 480 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 430 0 0 {name=l47 sig_type=std_logic lab=sample}
-C {sg13g2_pr/cap_cmim.sym} 560 460 0 0 {name=CS model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 460 0 0 {name=CS model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 490 0 0 {name=l48 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 430 0 1 {name=l49 sig_type=std_logic lab=sample_d}
+C {lv_pmos.sym} 760 380 0 0 {name=MEP w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 780 350 0 1 {name=l66 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 380 0 1 {name=l67 sig_type=std_logic lab=vdd}
+C {lv_nmos.sym} 760 480 0 0 {name=MEN w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 780 510 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 480 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 840 430 0 1 {name=l70 sig_type=std_logic lab=sample_e}
 C {sg13g2_pr/cap_cpara.sym} 20 720 0 0 {name=CW_gate model=cparasitic C=3f spiceprefix=X}
 C {devices/lab_pin.sym} 20 690 0 0 {name=l50 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l51 sig_type=std_logic lab=vss}
@@ -158,3 +183,6 @@ C {devices/lab_pin.sym} 720 750 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 860 720 0 0 {name=CW_sample_d model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 860 690 0 0 {name=l62 sig_type=std_logic lab=sample_d}
 C {devices/lab_pin.sym} 860 750 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 720 0 0 {name=CW_sample_e model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 1000 690 0 0 {name=l71 sig_type=std_logic lab=sample_e}
+C {devices/lab_pin.sym} 1000 750 0 0 {name=l72 sig_type=std_logic lab=vss}
