@@ -48,7 +48,61 @@ Droop with the input swung during hold
   an on-resistance above the limit. Holding the switch gate below vss gave
   0.069 LSB but 1.51 V of stress (0.70 LSB with the gate at -0.06 V). The
   best figure that keeps every other sampler row is 2.31 LSB, so the row
-  stands in the pending list.
+  stands in the pending list. With the boot input switches below, the same
+  case gives 2.21 LSB at fast (`signoff sim signoff/kotsar.toml sampler
+  --corner fast`, schematic).
+
+Bend at the sampling instant
+  The sampled differential bent away from a straight line by 1.71 LSB at
+  tt, 1.35 at slow and 1.88 at fast over inputs of -0.94 to +0.94 V (the
+  sampler bench's bend sweep on the first-cut switch, schematic). MB turned
+  on about 40 ps after sample fell, while the switch gate was still up, and
+  pulled boot_n down against MI, whose gate was the switch gate. The current
+  came from the input and the held plate through MI and MS and depended on
+  vin. We tried driving MI from a NOR of sample_b and sample_d (0.14 LSB at
+  tt, and 1.40 V on the NOR's PMOS) and delaying the gate discharge until
+  boot_n had fallen (0.11 LSB, 1.51 V on the new gate). The cell now puts
+  boot_n on vin through MI, gated by sample_e (sample_d inverted), and MJ,
+  gated by sample_d. Both are off before MB pulls boot_n, so MB no longer
+  draws on vin. The bend is 0.18, 0.12 and 0.16 LSB at tt, slow and fast.
+  Gating MI by sample itself gave 0.02 LSB, but MI then fought MB at the
+  start of tracking and the stress at fast went to 1.41 V.
+
+Hold latched with a strong gate drive
+  With MT at 4 um, or MT at 3 um and MC at 2 um, the hold at fast settled
+  with the switch gate at 0.56 V and the held plate following the input,
+  because MN2 stayed on and kept MT on against the discharge path. MT is
+  3 um and MC 1 um. The walked full-scale droop case catches this state
+  (the droop reads over 100 LSB).
+
+Stress over VDD + 5% at slow
+  The largest stress against each corner's own VDD is 1.0495 at tt, 1.0676
+  at slow (1.153 V) and 1.0482 at fast, where the first cut gave 1.051,
+  1.065 and 1.038. At slow the peak is the gate of MIN against vss, that is
+  the kit buffer's sample output 73 mV above VDD. The bump comes at the
+  falling edge of sample, just before the buffer's output falls. Narrowing MN1 to 0.5 um gave 1.164 V. Faster sample
+  inverters (MIP 1.5 um, MIP2 3 um) gave 1.160 V, with MN2's gate to source
+  peaking as boot_n fell faster than the gate could follow. Slower ones
+  (MIP 0.6 um, MIP2 1.5 um) with MB at 3 um gave the present 1.153 V, and a
+  larger CS did not change it. The row stands in the pending list.
+
+Full-scale droop with the DAC walking the plate
+  With the input at +0.97 V (0.95 V and the 10 mV step of the on-resistance
+  case on each side) and the DAC stepping the held plates as the
+  conversion of code 1016 does, the off switch of the positive side has
+  nearly the whole input across it for most of the hold, and the droop
+  is 0.641 LSB at fast against 0.25 LSB. In short runs of this case alone,
+  a 2 um MP gave 0.653 LSB, so MP is not the leak. A 2.5 um MS gave 0.496
+  LSB, and with MP widened to 4 um 0.487 LSB. The leak falls faster than the
+  width of MS, but 0.25 LSB would still need MS below 2 um, which would take
+  the on-resistance at slow well past 500 ohm (it is 413 ohm at 3 um, and
+  the narrower switch was not simulated for it). The row stands in the
+  pending list with 0.641 LSB.
+
+Sampler bench run time with the bend sweep
+  The bench now runs the eleven-input bend sweep (7.7 us at a 2 ns step)
+  and the three droop cases with the comparator and the DAC drivers as
+  loads, about 80 s a corner.
 
 Comparator
 ----------

@@ -158,11 +158,12 @@ foreach case 0 1 2 3
   if $case = 0
     alterparam bend = 1
   end
+  * 1016 is what the bit decisions give for this input at tt, read off the DAC steps of this case
   if $case = 2
     alterparam vdiff = 0.95
     alterparam vafter = 0.95
     alterparam walk = 1
-    alterparam code = 1008
+    alterparam code = 1016
   end
   if $case = 3
     alterparam vdiff = 0.95
