@@ -76,15 +76,15 @@ Hold latched with a strong gate drive
   (the droop reads over 100 LSB).
 
 Stress over VDD + 5% at slow
-  The largest stress against each corner's own VDD is 1.0495 at tt, 1.0676
-  at slow (1.153 V) and 1.0482 at fast, where the first cut gave 1.051,
-  1.065 and 1.038. At slow the peak is the gate of MIN against vss, that is
-  the kit buffer's sample output 73 mV above VDD. The bump comes at the
-  falling edge of sample, just before the buffer's output falls. Narrowing MN1 to 0.5 um gave 1.164 V. Faster sample
-  inverters (MIP 1.5 um, MIP2 3 um) gave 1.160 V, with MN2's gate to source
-  peaking as boot_n fell faster than the gate could follow. Slower ones
-  (MIP 0.6 um, MIP2 1.5 um) with MB at 3 um gave the present 1.153 V, and a
-  larger CS did not change it. The row stands in the pending list.
+  Against each corner's own VDD, the first cut peaked at 1.051 at tt, 1.065
+  at slow and 1.038 at fast, and the switch pair above first gave 1.050,
+  1.068 and 1.048. At slow the peak was the gate of MIN against vss, that
+  is the kit buffer's sample output 73 mV above VDD at the falling edge of
+  sample, just before the output falls. Narrowing MN1 to 0.5 um gave
+  1.164 V, and faster sample inverters (MIP 1.5 um, MIP2 3 um) 1.160 V,
+  with MN2's gate to source peaking as boot_n fell faster than the gate
+  could follow. A 9.8 fF MIM on sample (CQ) damps the bump, and the peaks
+  are now 1.032, 1.049 and 1.033 (6.3 fF gave 1.0499 at slow).
 
 Full-scale droop with the DAC walking the plate
   With the input at +0.97 V (0.95 V and the 10 mV step of the on-resistance

@@ -286,7 +286,7 @@ foreach case 0 1 2 3
   let stress = $stress_all
   let junction = $junction_all
   * drain, gate, source and bulk of MS, MP, MI, MJ, CB, MC, MB, MT, MK, MN1, MN2, MR, MD, MM,
-  * MIP, MIN, MIP2, MIN2, CS, MEP and MEN, in that order
+  * MIP, MIN, MIP2, MIN2, CS, MEP, MEN and CQ, in that order
   foreach side p n
     set cell = xcore.xsample_{$side}
     set sample = xcore.sample_a
@@ -312,6 +312,7 @@ foreach case 0 1 2 3
     + {$cell}.sample_d vss vss vss
     + {$cell}.sample_e {$cell}.sample_d vdd vdd
     + {$cell}.sample_e {$cell}.sample_d vss vss
+    + $sample vss vss vss
     + )
     let first = 1
     while first < $#devices

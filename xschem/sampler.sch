@@ -186,3 +186,6 @@ C {devices/lab_pin.sym} 860 750 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1000 720 0 0 {name=CW_sample_e model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 1000 690 0 0 {name=l71 sig_type=std_logic lab=sample_e}
 C {devices/lab_pin.sym} 1000 750 0 0 {name=l72 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 60 460 0 0 {name=CQ model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 60 490 0 0 {name=l73 sig_type=std_logic lab=vss}
+T {9.8 fF on purpose, damps the kit buffer's bump on sample} 0 560 0 0 0.2 0.2 {}
