@@ -21,6 +21,7 @@
 .param t_period=600n
 .param t_on=400n
 .param t_change=150n
+.param t_settle=500n
 
 * supplies
 vdd vdd 0 {vdd}
@@ -36,7 +37,7 @@ vdroopp droopp 0 pwl(0 {(1-bend)*(vcm+vdiff/2)} {t_step} {(1-bend)*(vcm+vdiff/2)
 vdroopn droopn 0 pwl(0 {(1-bend)*(vcm-vdiff/2)} {t_step} {(1-bend)*(vcm-vdiff/2)}
 + {t_step+1n} {(1-bend)*(vcm-vdiff/2-vstep)} {t_swing} {(1-bend)*(vcm-vdiff/2-vstep)}
 + {t_swing+100n} {(1-bend)*(vcm-vafter/2)})
-vbendp srcp droopp pwl(0 {bend*(vcm+d_first/2)}
+vbendp srcp droopp pwl(0 {bend*vcm} {t_settle} {bend*vcm} {t_settle+10n} {bend*(vcm+d_first/2)}
 + {t_first+t_on+t_change} {bend*(vcm+d_first/2)} {t_first+t_on+t_change+10n} {bend*(vcm+(d_first+d_step)/2)}
 + {t_first+1*t_period+t_on+t_change} {bend*(vcm+(d_first+1*d_step)/2)} {t_first+1*t_period+t_on+t_change+10n} {bend*(vcm+(d_first+2*d_step)/2)}
 + {t_first+2*t_period+t_on+t_change} {bend*(vcm+(d_first+2*d_step)/2)} {t_first+2*t_period+t_on+t_change+10n} {bend*(vcm+(d_first+3*d_step)/2)}
@@ -47,7 +48,7 @@ vbendp srcp droopp pwl(0 {bend*(vcm+d_first/2)}
 + {t_first+7*t_period+t_on+t_change} {bend*(vcm+(d_first+7*d_step)/2)} {t_first+7*t_period+t_on+t_change+10n} {bend*(vcm+(d_first+8*d_step)/2)}
 + {t_first+8*t_period+t_on+t_change} {bend*(vcm+(d_first+8*d_step)/2)} {t_first+8*t_period+t_on+t_change+10n} {bend*(vcm+(d_first+9*d_step)/2)}
 + {t_first+9*t_period+t_on+t_change} {bend*(vcm+(d_first+9*d_step)/2)} {t_first+9*t_period+t_on+t_change+10n} {bend*(vcm+(d_first+10*d_step)/2)})
-vbendn srcn droopn pwl(0 {bend*(vcm-d_first/2)}
+vbendn srcn droopn pwl(0 {bend*vcm} {t_settle} {bend*vcm} {t_settle+10n} {bend*(vcm-d_first/2)}
 + {t_first+t_on+t_change} {bend*(vcm-d_first/2)} {t_first+t_on+t_change+10n} {bend*(vcm-(d_first+d_step)/2)}
 + {t_first+1*t_period+t_on+t_change} {bend*(vcm-(d_first+1*d_step)/2)} {t_first+1*t_period+t_on+t_change+10n} {bend*(vcm-(d_first+2*d_step)/2)}
 + {t_first+2*t_period+t_on+t_change} {bend*(vcm-(d_first+2*d_step)/2)} {t_first+2*t_period+t_on+t_change+10n} {bend*(vcm-(d_first+3*d_step)/2)}
@@ -126,7 +127,9 @@ xcore vinp vinn vref sample comp_clk
 + dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + trim_high trim_low trim_low trim_low trim_low comp_p comp_n vdd vss kotsar_core
 
-.ic v(xcore.topp)=0.5 v(xcore.topn)=0.5
+* The SR latch has no reset, so it starts in one of its two states. At slow MOS
+* with fast passives the operating point failed with the latch left symmetric.
+.ic v(xcore.topp)=0.5 v(xcore.topn)=0.5 v(xcore.outp)={vdd} v(xcore.outn)=0
 
 .csparam t_step = {t_step}
 .csparam t_swing = {t_swing}
