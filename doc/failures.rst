@@ -86,6 +86,20 @@ Stress over VDD + 5% at slow
   could follow. A 9.8 fF MIM on sample (CQ) damps the bump, and the peaks
   are now 1.032, 1.049 and 1.033 (6.3 fF gave 1.0499 at slow).
 
+Stress at slow MOS with fast passives
+  The crossing at ss, 1.08 V, -20 C with bcs passives first failed its
+  operating point in the bend sweep, because that sweep started with the
+  inputs at full scale and the SR latch left symmetric. The sweep now
+  starts at mid-scale and the latch starts in one state. It then gave a
+  stress ratio of 1.053, the output of the MEP/MEN inverter (sample_e)
+  kicked 58 mV above VDD as sample_d fell, with CS 10% smaller than at
+  wcs. A 1.2 um MEP raised it to 1.062 and put slow at 1.057. A 1.4 um MIM
+  on sample_e held it to 1.046 but slowed MI, and the bend rose to
+  0.26 LSB at tt. MEP is now 0.3 um, which gives 1.0499 at that crossing
+  and 1.034, 1.045 and 1.033 at tt, slow and fast, with the bend at 0.16,
+  0.10 and 0.15 LSB (`signoff sim` of the sampler bench at each corner and
+  crossing).
+
 Full-scale droop with the DAC walking the plate
   With the input at +0.97 V (0.95 V and the 10 mV step of the on-resistance
   case on each side) and the DAC stepping the held plates as the

@@ -155,7 +155,7 @@ C {devices/lab_pin.sym} 280 430 0 0 {name=l47 sig_type=std_logic lab=sample}
 C {sg13g2_pr/cap_cmim.sym} 560 460 0 0 {name=CS model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 490 0 0 {name=l48 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 430 0 1 {name=l49 sig_type=std_logic lab=sample_d}
-C {lv_pmos.sym} 760 380 0 0 {name=MEP w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 760 380 0 0 {name=MEP w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 350 0 1 {name=l66 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 380 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {lv_nmos.sym} 760 480 0 0 {name=MEN w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
