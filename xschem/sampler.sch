@@ -20,6 +20,7 @@ T {on sample_e and sample_d, so boot_n leaves vin before MB pulls it} 900 360 0 
 T {minimum length leaks least when off} 1320 210 0 0 0.2 0.2 {}
 T {Sample inverters} 0 340 0 0 0.4 0.4 {}
 T {9.8 fF on purpose, MB holds boot_n while the gate charges} 470 540 0 0 0.2 0.2 {}
+T {0.3u MEP, wider kicks sample_e past VDD + 5%} 700 560 0 0 0.2 0.2 {}
 T {Wire loads} 0 620 0 0 0.4 0.4 {}
 N 400 -180 400 -120 {lab=boot_p}
 N 400 -120 400 -30 {lab=boot_p}
