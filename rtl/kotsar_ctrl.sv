@@ -2,10 +2,10 @@
 //
 // A 4-bit counter steps through the 16 cycles of a conversion: six cycles of
 // tracking with every bottom plate at vref, then ten comparisons, the first made
-// with no switching. Each decision of bits 9 to 1 is kept in a pair of flops
-// that drive dp or dn directly until the end of the conversion, and the rising
-// edge that starts the next conversion loads the result into a clock-gated
-// output register, pulses valid and returns every plate to vref.
+// with no switching. Each decision of bits 9 to 1 is kept in one flop until the
+// end of the conversion, and drives dp directly and dn once the counter shows it
+// taken. The rising edge that starts the next conversion loads the result into a
+// clock-gated output register, pulses valid and returns every plate to vref.
 module kotsar_ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -22,8 +22,7 @@ module kotsar_ctrl (
   localparam logic [3:0] LastTrack = 4'd5;
   localparam logic [3:0] LastCycle = 4'd15;
 
-  // The SR latch outputs are complementary once resolved, and we decide on
-  // comp_p alone so that exactly one of dp and dn is set for every bit.
+  // Every decision is taken from comp_p alone, so comp_n stays unconnected.
   logic unused_comp_n;
   assign unused_comp_n = comp_n;
 
@@ -78,9 +77,13 @@ module kotsar_ctrl (
   assign comp_clk = compare & ~clk;
 
   // decision flops
-  // Bit k is decided in cycle 15-k. The nine pairs are clocked in three gated
+  // Bit k is decided in cycle 15-k. The nine flops are clocked in three gated
   // groups, each enabled for its own three decisions and for the clearing edge
   // at the end of cycle 15, so they take four clock edges a conversion.
+  // comp_p is registered once a decision, so a late or unresolved comparator
+  // still switches exactly one side.
+  logic [8:0] decision;
+  logic [8:0] taken;
   logic [2:0] group_enable;
   logic [2:0] group_clk;
 
@@ -92,28 +95,35 @@ module kotsar_ctrl (
 
     kotsar_clock_gate gate (.clk(clk), .enable(group_enable[g]), .gated_clk(group_clk[g]));
 
-    // plus[2] and minus[2] take the decision made in cycle First
-    logic [2:0] plus;
-    logic [2:0] minus;
+    // held[2] takes the decision made in cycle First
+    logic [2:0] held;
 
     always_ff @(posedge group_clk[g] or negedge reset_n)
-      if (!reset_n) begin
-        plus  <= '0;
-        minus <= '0;
-      end else if (last) begin
-        plus  <= '0;
-        minus <= '0;
-      end else begin
+      if (!reset_n)
+        held <= '0;
+      else if (last)
+        held <= '0;
+      else
         for (int j = 0; j < 3; j++)
-          if (cycle == First + 4'(j)) begin
-            plus[2 - j]  <= comp_p;
-            minus[2 - j] <= ~comp_p;
-          end
-      end
+          if (cycle == First + 4'(j))
+            held[2 - j] <= comp_p;
 
-    assign dp[Top -: 3] = plus;
-    assign dn[Top -: 3] = minus;
+    assign decision[Top -: 3] = held;
   end
+
+  // dn side
+  // dp[j] holds the decision made in cycle 14-j, which counts from cycle 15-j
+  // to the end of the conversion. taken comes from the counter and rises on the
+  // same edges as the decision flops (capture and clearing), so when the
+  // decision is 1 dn[j] can show a pulse as long as the skew between the counter
+  // and the gated flop. That is tens of picoseconds, during the comparator's
+  // reset, and the plate it moves is returned.
+  for (genvar j = 0; j < 9; j++) begin : gen_taken
+    assign taken[j] = live && cycle >= 4'(15 - j);
+  end
+
+  assign dp = decision;
+  assign dn = taken & ~decision;
 
   // output register
   // Loaded once a conversion on the edge that ends cycle 15, while the
