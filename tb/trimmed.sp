@@ -37,6 +37,12 @@ xcore vinp vinn vref sample comp_clk
 + dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + trim4 trim3 trim2 trim1 trim0 comp_p comp_n vdd vss kotsar_core
 
+* The comparator's SR latch has no reset, and a symmetric operating point
+* leaves it at its metastable midpoint, so it starts in one of its two states.
+* The top plates float while the samplers are off after reset, and without a
+* start value the operating point fell back to a transient one.
+.ic v(xcore.outp)={vdd} v(xcore.outn)=0 v(xcore.topp)={cm} v(xcore.topn)={cm}
+
 .save v(sample) v(valid) v(vinp) v(vinn) v(code9) v(code8) v(code7) v(code6) v(code5)
 + v(code4) v(code3) v(code2) v(code1) v(code0)
 .tran 1n 12.8u
