@@ -96,33 +96,70 @@ def line_fit(inputs, codes):
     return slope, intercept, float(np.max(np.abs(residual)))
 
 
+def sine_basis(times, frequency):
+    phase = 2 * math.pi * frequency * np.asarray(times, float)
+    return np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(phase)])
+
+
 def sine_fit(times, codes, frequency):
     """Three-parameter fit at a known frequency: amplitude, offset and largest residual."""
     times, codes = np.asarray(times, float), np.asarray(codes, float)
     if len(times) < 4:
         raise BadRun("a sine fit needs four or more codes")
-    phase = 2 * math.pi * frequency * times
-    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(phase)])
+    basis = sine_basis(times, frequency)
     weights, *_ = np.linalg.lstsq(basis, codes, rcond=None)
     residual = codes - basis @ weights
     return float(math.hypot(weights[0], weights[1])), float(weights[2]), float(np.max(np.abs(residual)))
+
+
+def sine_gain(times, inputs, codes, frequency):
+    """Codes per volt of the tone, signed: the code fit projected on the input's phase."""
+    basis = sine_basis(times, frequency)
+    drive, *_ = np.linalg.lstsq(basis, np.asarray(inputs, float), rcond=None)
+    answer, *_ = np.linalg.lstsq(basis, np.asarray(codes, float), rcond=None)
+    power = drive[0] ** 2 + drive[1] ** 2
+    if power == 0:
+        raise BadRun("the input holds no tone at the given frequency")
+    return float((answer[0] * drive[0] + answer[1] * drive[1]) / power)
+
+
+def cubic_hd3(inputs, codes, backoff_db=0.5):
+    """Third harmonic in dBc that the fitted cubic gives for a tone backoff_db below full scale.
+
+    Full scale is where the fitted slope spans the 2^BITS codes, so it follows the gain.
+    """
+    inputs, codes = np.asarray(inputs, float), np.asarray(codes, float)
+    if len(inputs) < 5 or len(np.unique(inputs)) < 5:
+        raise BadRun("a cubic fit needs five or more distinct inputs")
+    cubic, _, linear, _ = np.polyfit(inputs, codes, 3)
+    if linear == 0:
+        raise BadRun("the fitted transfer has no slope")
+    amplitude = 10 ** (-backoff_db / 20) * 2 ** (BITS - 1) / abs(linear)
+    third = abs(cubic) * amplitude**3 / 4
+    fundamental = abs(linear * amplitude + 0.75 * cubic * amplitude**3)
+    if third == 0:
+        return -math.inf
+    return 20 * math.log10(third / fundamental)
 
 
 def report(kind, found, frequency, vref, expected):
     if len(found) < expected:
         raise BadRun(f"{len(found)} codes, {expected} expected")
     times, inputs, codes = zip(*found)
+    nominal = 2**BITS / (2 * vref)
     figures = {"conversions": len(found)}
     if kind == "trimmed":
         figures["code_from_mid"] = max(abs(code - 2 ** (BITS - 1)) for code in codes)
     elif kind == "sine":
         amplitude, offset, worst = sine_fit(times, codes, frequency)
-        figures |= {"fit_error_lsb": worst, "amplitude_codes": amplitude, "offset_codes": offset}
+        gain = sine_gain(times, inputs, codes, frequency) / nominal
+        figures |= {"fit_error_lsb": worst, "amplitude_codes": amplitude, "offset_codes": offset, "gain_ratio": gain}
     else:
         slope, intercept, worst = line_fit(inputs, codes)
-        nominal = 2**BITS / (2 * vref)
         name = "max_error_lsb" if kind == "transfer" else "code_error_lsb"
         figures |= {name: worst, "gain_ratio": slope / nominal, "offset_lsb": intercept - 2 ** (BITS - 1)}
+        if kind == "transfer":
+            figures["hd3_dbc"] = cubic_hd3(inputs, codes)
     for index, (taken, vin, code) in enumerate(found):
         print(f"* conversion {index}: sampled at {taken * 1e6:.4f} us, input {vin * 1e3:+.3f} mV, code {code}")
     return figures

@@ -153,3 +153,100 @@ def test_inner_column_found_once_only():
     table["v(xdut.xother.sample)"] = np.ones(3)
     with pytest.raises(codes.BadRun):
         codes.column(table, "sample")
+
+
+# gain rows
+
+CASES = Path(__file__).resolve().parent / "cases"
+GAIN_LIMITS = (0.9, 1.05)
+
+
+def gain_case(name):
+    """Kind, inputs and codes of a case file; a sine case gives its tone and either codes or a gain."""
+    fields = {}
+    for line in (CASES / name).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, *values = line.split()
+            fields[key] = values
+    kind = fields["kind"][0]
+    if kind == "transfer":
+        inputs = [float(value) for value in fields["inputs"]]
+    else:
+        frequency = float(fields["frequency"][0])
+        amplitude = float(fields["amplitude"][0])
+        times = np.arange(8) * PERIOD + 1.5e-6
+        inputs = list(amplitude * np.sin(2 * math.pi * frequency * times))
+    if "codes" in fields:
+        values = [int(value) for value in fields["codes"]]
+    else:
+        gain = float(fields["gain"][0])
+        values = [int(np.clip(round(512 + gain * 512 * volts), 0, 1023)) for volts in inputs]
+    return kind, inputs, values, fields
+
+
+def gain_of(tmp_path, name):
+    kind, inputs, values, fields = gain_case(name)
+    extra = ["--frequency", fields["frequency"][0]] if kind == "sine" else []
+    done = run(write_run(tmp_path / "run.txt", values, inputs), kind, "--conversions", len(values), "--vdd", VDD, *extra)
+    assert done.returncode == 0, done.stderr
+    return figures(done.stdout)["gain_ratio"]
+
+
+@pytest.mark.parametrize("kind", ["transfer", "sine"])
+def test_parasitic_gain_passes(tmp_path, kind):
+    gain = gain_of(tmp_path, f"gain_{kind}_parasitic.txt")
+    assert gain == pytest.approx(0.97, abs=0.01)
+    assert GAIN_LIMITS[0] <= gain <= GAIN_LIMITS[1]
+
+
+@pytest.mark.parametrize("kind", ["transfer", "sine"])
+def test_constant_code_fails_gain(tmp_path, kind):
+    gain = gain_of(tmp_path, f"gain_{kind}_constant.txt")
+    assert gain == pytest.approx(0, abs=1e-6)
+    assert not GAIN_LIMITS[0] <= gain <= GAIN_LIMITS[1]
+
+
+@pytest.mark.parametrize("kind", ["transfer", "sine"])
+def test_half_gain_fails_gain(tmp_path, kind):
+    gain = gain_of(tmp_path, f"gain_{kind}_half.txt")
+    assert gain == pytest.approx(0.5, abs=0.01)
+    assert not GAIN_LIMITS[0] <= gain <= GAIN_LIMITS[1]
+
+
+@pytest.mark.parametrize("kind", ["transfer", "sine"])
+def test_swapped_inputs_fail_gain(tmp_path, kind):
+    gain = gain_of(tmp_path, f"gain_{kind}_swapped.txt")
+    assert gain == pytest.approx(-1.0, abs=0.04)
+    assert not GAIN_LIMITS[0] <= gain <= GAIN_LIMITS[1]
+
+
+def test_sine_without_tone_fails():
+    times = np.arange(8) * PERIOD + 1.5e-6
+    with pytest.raises(codes.BadRun):
+        codes.sine_gain(times, np.zeros(8), np.full(8, 512.0), 117187.5)
+
+
+# third harmonic of the fitted cubic
+
+def test_hd3_known_answer():
+    inputs = np.linspace(-0.875, 0.875, 8)
+    bent = 512 + 497 * inputs - 7.4 * inputs**3
+    amplitude = 10 ** (-0.5 / 20) * 512 / 497
+    expected = 20 * math.log10(7.4 * amplitude**3 / 4 / (497 * amplitude - 0.75 * 7.4 * amplitude**3))
+    assert codes.cubic_hd3(inputs, bent) == pytest.approx(expected, abs=0.01)
+    assert -50 < expected < -48
+    twice = 512 + 497 * inputs - 14.8 * inputs**3
+    assert codes.cubic_hd3(inputs, twice) - expected == pytest.approx(6.0, abs=0.25)
+
+
+def test_hd3_printed_by_transfer(tmp_path):
+    inputs = [-0.875, -0.625, -0.375, -0.125, 0.125, 0.375, 0.625, 0.875]
+    values = [round(512 + 497 * volts - 20 * volts**3) for volts in inputs]
+    done = run(write_run(tmp_path / "run.txt", values, inputs), "transfer", "--conversions", 8, "--vdd", VDD)
+    assert done.returncode == 0, done.stderr
+    assert -42 < figures(done.stdout)["hd3_dbc"] < -38
+
+
+def test_hd3_needs_five_inputs():
+    with pytest.raises(codes.BadRun):
+        codes.cubic_hd3([-0.5, 0, 0.5, 0.5], [256, 512, 768, 768])
