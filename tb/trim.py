@@ -14,34 +14,15 @@ COMMON_MODES = (0.5, 0.25, 0.0)
 RESOLUTION_MV = 0.05
 STEP_GUESS_MV = 0.9
 STOP_NS = 40
+TRIM_STEPS = 15.5
 
-# The top plates float during a conversion, so the 3.2 pF inputs are fed
-# through 100 kohm: the operating point sets them and the kickback stays on them.
-# The node sets start the latches in their reset state and spare the operating
-# point its gmin stepping, which would take half the time of every decision.
-FIXTURE = """* comparator trim search
+FIXTURE = Path(__file__).resolve().parent / "trim_fixture.sp"
+
+DECK = """* comparator trim search
 .include {header}
 .include {netlist}
 .include {stdcells}
-vdd vdd 0 {{vdd}}
-vsp sp 0 0.5
-vsn sn 0 0.5
-rp sp inp 100k
-rn sn inn 100k
-xcp inp 0 cap_cmim w=46u l=46u
-xcn inn 0 cap_cmim w=46u l=46u
-vck ck0 0 pulse(0 {{vdd}} 1n 0.5n 0.5n 100n 200n)
-xck clk ck0 vdd 0 sg13g2_buf_1
-vt4 t4 0 0
-vt3 t3 0 0
-vt2 t2 0 0
-vt1 t1 0 0
-vt0 t0 0 0
-xd inp inn clk t4 t3 t2 t1 t0 outp outn vdd 0 comparator
-xlp yp outp vdd 0 sg13g2_buf_1
-xln yn outn vdd 0 sg13g2_buf_1
-.nodeset v(xd.tail)=0.5 v(xd.xa)=0.8 v(xd.xb)=0.8 v(xd.sb)={{vdd}} v(xd.rb)={{vdd}}
-.nodeset v(xd.s1)={{vdd}} v(xd.s2)={{vdd}} v(outp)=0 v(outn)={{vdd}}
+.include {fixture}
 .end
 """
 
@@ -130,6 +111,7 @@ def environment():
         "netlist": Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
         "stdcells": kit / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         "osdi": kit / "libs.tech/ngspice/osdi",
+        "fixture": FIXTURE,
     }
     for name, path in paths.items():
         if not path.exists():
@@ -185,6 +167,10 @@ def measure(decide):
     figures["trim_word"] = chosen
     figures["offset_cm_shift_mv"] = max(offsets) - min(offsets)
     figures["step_cm_spread_pct"] = 100 * max(abs(s / steps[0] - 1) for s in steps)
+
+    # Words 0 and 31 move the trip 15.5 steps either way from the offset.
+    figures["range_mv"] = TRIM_STEPS * step
+    figures["range_margin_mv"] = TRIM_STEPS * step - abs(figures["offset_before_mv"])
     return figures
 
 
@@ -193,7 +179,7 @@ def main():
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT.format(osdi=paths["osdi"]))
     deck = workdir / "trim.sp"
-    deck.write_text(FIXTURE.format(**paths))
+    deck.write_text(DECK.format(**paths))
     session = None
     try:
         session = Session(deck, workdir, vdd)

@@ -159,6 +159,8 @@ def test_measure_known_comparator():
     assert figures["offset_after_mv"] == pytest.approx(0.35, abs=0.03)
     assert figures["offset_cm_shift_mv"] == pytest.approx(0.6, abs=0.05)
     assert figures["step_cm_spread_pct"] == pytest.approx(11.1, abs=6)
+    assert figures["range_mv"] == pytest.approx(15.5 * 0.9, abs=0.8)
+    assert figures["range_margin_mv"] == pytest.approx(15.5 * 0.9 - 3.5, abs=0.8)
 
 
 def test_measure_negative_offset_picks_the_lower_word():
@@ -172,6 +174,28 @@ def test_measure_negative_offset_picks_the_lower_word():
     assert figures["trim_word"] == 18
     assert figures["offset_after_mv"] == pytest.approx(-0.2, abs=0.03)
     assert figures["offset_before_mv"] == pytest.approx(-2.2, abs=0.03)
+    assert figures["range_margin_mv"] == pytest.approx(15.5 * 0.8 - 2.2, abs=0.8)
+
+
+@pytest.mark.parametrize("offset", [-16.0, 16.0])
+def test_measure_offset_beyond_the_range_gives_a_negative_margin(offset):
+    import trim
+
+    def decide(vin_mv, vcm, word):
+        return 1 if vin_mv > offset + (word - 15.5) * 0.9 else -1
+
+    figures = trim.measure(decide)
+    assert figures["range_mv"] == pytest.approx(13.95, abs=0.8)
+    assert figures["range_margin_mv"] < -1
+
+
+def test_fixture_deck_is_a_file_of_its_own():
+    import trim
+
+    deck = trim.DECK.format(header="h.lib", netlist="n.spice", stdcells="s.spice", fixture=trim.FIXTURE)
+    assert f".include {trim.FIXTURE}" in deck
+    assert trim.FIXTURE.read_text().startswith("*")
+    assert " comparator" in trim.FIXTURE.read_text()
 
 
 def test_measure_fails_on_a_dead_comparator():
