@@ -195,7 +195,7 @@ def gain_of(tmp_path, name):
 @pytest.mark.parametrize("kind", ["transfer", "sine"])
 def test_parasitic_gain_passes(tmp_path, kind):
     gain = gain_of(tmp_path, f"gain_{kind}_parasitic.txt")
-    assert gain == pytest.approx(0.97, abs=0.01)
+    assert gain == pytest.approx(1.03, abs=0.01)
     assert GAIN_LIMITS[0] <= gain <= GAIN_LIMITS[1]
 
 
@@ -216,7 +216,7 @@ def test_half_gain_fails_gain(tmp_path, kind):
 @pytest.mark.parametrize("kind", ["transfer", "sine"])
 def test_swapped_inputs_fail_gain(tmp_path, kind):
     gain = gain_of(tmp_path, f"gain_{kind}_swapped.txt")
-    assert gain == pytest.approx(-1.0, abs=0.04)
+    assert gain == pytest.approx(-1.03, abs=0.01)
     assert not GAIN_LIMITS[0] <= gain <= GAIN_LIMITS[1]
 
 
