@@ -3,9 +3,10 @@
 // A 4-bit counter steps through the 16 cycles of a conversion: six cycles of
 // tracking with every bottom plate at vref, then ten comparisons, the first made
 // with no switching. Each decision of bits 9 to 1 is kept in one flop until the
-// end of the conversion, and drives dp directly and dn once the counter shows it
-// taken. The rising edge that starts the next conversion loads the result into a
-// clock-gated output register, pulses valid and returns every plate to vref.
+// end of the conversion. It drives dp directly, and dn once its group's count
+// shows it taken. The rising edge that starts the next conversion loads the
+// result into a clock-gated output register, pulses valid and returns every
+// plate to vref.
 module kotsar_ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -77,11 +78,17 @@ module kotsar_ctrl (
   assign comp_clk = compare & ~clk;
 
   // decision flops
-  // Bit k is decided in cycle 15-k. The nine flops are clocked in three gated
+  // Bit k is decided in cycle 15-k. The decisions are clocked in three gated
   // groups, each enabled for its own three decisions and for the clearing edge
-  // at the end of cycle 15, so they take four clock edges a conversion.
-  // comp_p is registered once a decision, so a late or unresolved comparator
+  // at the end of cycle 15, so they take four clock edges a conversion. Each
+  // decision is registered once, in held, so a late or unresolved comparator
   // still switches exactly one side.
+  //
+  // dn also needs to know which decisions are made. A decode of the cycle
+  // counter glitches while several counter bits change, and dn would pass the
+  // glitch to a plate, so each group counts its own decisions in Gray code
+  // (00, 01, 11, 10), where every edge changes one bit and each taken flag is
+  // a single gate.
   logic [8:0] decision;
   logic [8:0] taken;
   logic [2:0] group_enable;
@@ -97,29 +104,24 @@ module kotsar_ctrl (
 
     // held[2] takes the decision made in cycle First
     logic [2:0] held;
+    logic [1:0] count;
 
     always_ff @(posedge group_clk[g] or negedge reset_n)
-      if (!reset_n)
-        held <= '0;
-      else if (last)
-        held <= '0;
-      else
+      if (!reset_n) begin
+        held  <= '0;
+        count <= '0;
+      end else if (last) begin
+        held  <= '0;
+        count <= '0;
+      end else begin
+        count <= {count[0], ~count[1]};
         for (int j = 0; j < 3; j++)
           if (cycle == First + 4'(j))
             held[2 - j] <= comp_p;
+      end
 
     assign decision[Top -: 3] = held;
-  end
-
-  // dn side
-  // dp[j] holds the decision made in cycle 14-j, which counts from cycle 15-j
-  // to the end of the conversion. taken comes from the counter and rises on the
-  // same edges as the decision flops (capture and clearing), so when the
-  // decision is 1 dn[j] can show a pulse as long as the skew between the counter
-  // and the gated flop. That is tens of picoseconds, during the comparator's
-  // reset, and the plate it moves is returned.
-  for (genvar j = 0; j < 9; j++) begin : gen_taken
-    assign taken[j] = live && cycle >= 4'(15 - j);
+    assign taken[Top -: 3]    = {count[1] | count[0], count[1], count[1] & ~count[0]};
   end
 
   assign dp = decision;
