@@ -120,6 +120,22 @@ Kit-cell pin order
   differs from the kit's transistor netlist. The synthesis script reads
   blackbox modules with the pins in the kit's SPICE order.
 
+Decision registered twice
+  The controller registered comp_p into one flop and ~comp_p into another for
+  each bit, so a comparator output near mid-rail at the capture edge could set
+  both or neither, switching both capacitors of that bit or none. Each decision
+  now sits in one flop that drives dp, and dn is its complement once the bit
+  is taken. Taking "taken" from a decode of the cycle counter (29 flops) was
+  tried first. A one-off deck of the kit-cell controller alone with every
+  decision 1, run at tt to 9 us, showed dn6 to dn4 pulsing to 1.13 to 1.23 V
+  and dn8 to 0.80 V, because the decode glitches while several counter bits
+  change, and those pulses would move undecided plates. Each group of three decisions now counts
+  its own in Gray code on the group clock, so every taken flag is one gate on
+  bits that change one at a time. That gives 35 flops, 10 of them clocked
+  every cycle, against 38 before. The same run then gave runts of 0.15 to
+  0.62 V on dn, from the count and a decision of 1 changing on one edge, and
+  at most 2.7 mV behind the kit buffers that the core puts on every dn.
+
 Whole converter
 ---------------
 
@@ -133,24 +149,83 @@ Time step on the converter benches
 The system bench stopped with "timestep too small"
   The system bench, with the controller as kit-cell transistors, stopped at
   6.75 us with a 10 ns step and at 2.5 us with a 1 ns step, each time a few
-  tenths of a nanosecond into a clock edge. ngspice names the first node in
-  its list that failed to converge, here vref, which does not locate the
-  cause. The operating point also left the comparator's SR latch, which has
-  no reset, at its metastable midpoint (0.57 V on both outputs) until the
-  first comparison. Runs at tt to 8 us or to the end, each changing one
-  thing: itl4=100 stopped at the same moment; a 1e12 ohm shunt on every
-  node at 7.9 us, 1e11 at 7.25 us, 1e10 at 1.4 us; a 200 fF load on vref at
-  3.5 us; KLU lost the operating point; tighter tolerances and first-order
-  integration were stopped after three to five times the normal run time. Starting
-  the latch in one state with .ic, the 1 ns run reached 8.5 us. On top of
-  that, reltol=1e-3 stopped at 2.6 us, trapezoidal integration at 8.4 us,
-  looser abstol and vntol at 11.0 us, gmin=1e-10 at 16.6 us, gmin=1e-9 at
-  7.0 us, gmin=1e-10 with pivrel=1e-2 at 4.5 us, pivrel=1e-1 at 3.1 us,
-  and a 0.5 ns ceiling on
-  the step ran to the end. The deck keeps the .ic and the 0.5 ns ceiling.
-  The cause in the circuit is not found: the controller alone ran 12 us at
-  1 ns without a stop, and the converter with the controller through
-  d_cosim has not stopped in any transfer or sine run.
+  tenths of a nanosecond into a clock edge. The operating point also left the
+  comparator's SR latch, which has no reset, at its metastable midpoint (0.57 V
+  on both outputs) until the first comparison. Runs at tt to 8 us or to the
+  end, each changing one thing: itl4=100 stopped at the same moment; a 1e12
+  ohm shunt on every node at 7.9 us, 1e11 at 7.25 us, 1e10 at 1.4 us; a 200 fF
+  load on vref at 3.5 us; KLU lost the operating point; tighter tolerances and
+  first-order integration were stopped after three to five times the normal
+  run time. Starting the latch in one state with .ic, the 1 ns run reached
+  8.5 us. On top of that, reltol=1e-3 stopped at 2.6 us, trapezoidal
+  integration at 8.4 us, looser abstol and vntol at 11.0 us, gmin=1e-10 at
+  16.6 us, gmin=1e-9 at 7.0 us, gmin=1e-10 with pivrel=1e-2 at 4.5 us,
+  pivrel=1e-1 at 3.1 us, and a 0.5 ns ceiling on the step ran to the end.
+
+  The stops are a NaN in the solution, not a node that converges slowly.
+  With ngdebug set, ngspice reports each NaN against the first node of the
+  deck that no source fixes (vref in the system deck, the clock buffer's
+  inner node in a small deck), which is exactly the node every stop names.
+  Once an iterate holds a NaN the run cannot recover, because the OSDI
+  devices evaluate at the last iterate and every shorter step starts from
+  it again. Small decks of kit cells alone, each run once at tt with a 1 ns
+  ceiling unless noted, show where it comes from:
+
+  ========================================================  ==============
+  Deck                                                      Stop
+  ========================================================  ==============
+  38-flop controller, comp_p and comp_n ramped slowly       9.88 us
+  the same with 1 fF on every controller net                2.63 us
+  the same with 3 ns clock edges                            1.00 us
+  the same with a sine clock (no breakpoints)               2.31 us
+  12 toggling flops on one clock                            none in 6 us
+  4 kit clock gates, 3 flops each                           1.81 us
+  4 kit clock gates alone                                   1.94 us
+  4 kit clock gates, enable high, 3 flops each              3.94 us
+  negative-edge flop and AND as gate, 3 flops each          0.94 us
+  the same with KLU                                         0.69 us
+  the same with a 0.5 ns ceiling                            2.31 us
+  the same with a 2 ns ceiling                              5.81 us
+  ========================================================  ==============
+
+  Every stop falls where the clock input crosses mid-rail, and none where
+  the slow comparator outputs do, so the slow input is not the cause. The
+  stop needs a few dozen kit cells switching on one edge, it is no property
+  of the clock gate, and a shorter ceiling only moves it. No deck option
+  removed it, so the runs that end are those where no iterate strayed far
+  enough. ngspice is deterministic, so a netlist reruns the same way, but any
+  change to the controller or the deck moves the stops. The whole system
+  deck at tt, with the controllers of the Controller notes:
+
+  ==========================  ======  ======  =============================
+  Controller                  Solver  Step    Result
+  ==========================  ======  ======  =============================
+  38 flops, plus and minus    Sparse  1 ns    stopped at 8.50 us (804 s)
+  29 flops, counter decode    KLU     1 ns    to the end, 1487 s and 1287 s
+  29 flops, counter decode    KLU     2 ns    stopped at 3.88 us
+  35 flops, Gray counts       KLU     1 ns    stopped at 4.13 us
+  35 flops, Gray counts       KLU     0.5 ns  stopped at 2.88 us
+  35 flops, Gray counts       Sparse  1 ns    stopped at 10.88 us (740 s)
+  35 flops, Gray counts       Sparse  0.5 ns  stopped at 2.25 us
+  ==========================  ======  ======  =============================
+
+  Without the .ic on the top plates, KLU at 1 ns lost the operating point
+  and Sparse at 1 ns stopped at 1.25 us. The two runs to the end were
+  `signoff sim` runs and gave 3.77 uW, a code error of 0.10 LSB and a gain of
+  1.020, with the 29-flop controller whose dn glitched, so they stand as the
+  best figures of the system rows but not of the present controller. The
+  deck is left at 1 ns with KLU, where it stops at 4.13 us. The 2 ns run took 10 Newton
+  iterations a time point against 3.5 at 1 ns, so a longer ceiling is no
+  faster either. KLU took a 2 us piece of the deck from 127 to 109 s; the
+  rest of the time is spent evaluating the controller's transistors.
+
+Operating point of the converter decks
+  The transfer, sine and trimmed decks reached their operating point only
+  through ngspice's transient fallback. Starting the SR latch with .ic alone
+  did not help: gmin and source stepping still failed, because the top plates
+  float while the samplers are off after reset. With .ic on the latch outputs
+  and on both top plates (at the common mode) the operating point of the
+  transfer deck completes in dynamic gmin stepping.
 
 The system bench ran twice
   A .meas line beside a control-section run makes batch ngspice run the

@@ -88,7 +88,9 @@ module kotsar_ctrl (
   // counter glitches while several counter bits change, and dn would pass the
   // glitch to a plate, so each group counts its own decisions in Gray code
   // (00, 01, 11, 10), where every edge changes one bit and each taken flag is
-  // a single gate.
+  // a single gate. The count and a decision of 1 still change on the same
+  // edge, which leaves a runt on dn (up to 0.62 V at tt) that the core's kit
+  // buffers do not pass.
   logic [8:0] decision;
   logic [8:0] taken;
   logic [2:0] group_enable;

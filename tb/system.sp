@@ -44,11 +44,10 @@ xload1 load1 code1 bench vss sg13g2_buf_1
 xload0 load0 code0 bench vss sg13g2_buf_1
 xloadv loadv valid bench vss sg13g2_buf_1
 
-* The comparator's SR latch has no reset. A symmetric operating point leaves it
-* at its metastable midpoint (0.57 V on both outputs at tt), which no silicon
-* holds, and the transient then stopped with "timestep too small" at a clock
-* edge before the first tracking. Start it in one of its two states.
-.ic v(xdut.xcore.outp)={vdd} v(xdut.xcore.outn)=0
+* The comparator's SR latch has no reset, and a symmetric operating point
+* leaves it at its metastable midpoint, so it starts in one of its two states.
+* The top plates float while the samplers are off after reset.
+.ic v(xdut.xcore.outp)={vdd} v(xdut.xcore.outn)=0 v(xdut.xcore.topp)={cm} v(xdut.xcore.topn)={cm}
 
 * Power over the three conversions after reset. The analysis and its
 * measurements are in the control section alone, because a .meas line beside
@@ -56,10 +55,14 @@ xloadv loadv valid bench vss sg13g2_buf_1
 .save v(xdut.sample) v(valid) v(vinp) v(vinn) v(code9) v(code8) v(code7) v(code6) v(code5)
 + v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd) i(vref_source) v(vdd) v(vref_in)
 
-* The 0.5 ns ceiling on the step is for ngspice, not for accuracy: with 1 ns
-* this deck stopped with "timestep too small" at 8.5 us (failure notes, Whole converter).
+* Most of the run time goes into the controller's transistors. KLU took a 2 us
+* piece of this deck from 127 to 109 s, and the deck has no .noise that it
+* would upset. ngspice stops this deck with a NaN at some clock edge, wherever
+* the ceiling is set (at 4.13 us at tt with the present controller); the
+* failure notes, Whole converter, keep the runs.
+.option klu
 .control
-tran 1n 16.8u 0 0.5n
+tran 1n 16.8u 0 1n
 meas tran vdd_current avg vdd#branch from=4.625u to=16.625u
 meas tran vref_current avg vref_source#branch from=4.625u to=16.625u
 let power_vdd = -vdd_current * v(vdd)[0] * 1e6
