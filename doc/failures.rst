@@ -162,14 +162,16 @@ The system bench stopped with "timestep too small"
   16.6 us, gmin=1e-9 at 7.0 us, gmin=1e-10 with pivrel=1e-2 at 4.5 us,
   pivrel=1e-1 at 3.1 us, and a 0.5 ns ceiling on the step ran to the end.
 
-  The stops are a NaN in the solution, not a node that converges slowly.
-  With ngdebug set, ngspice reports each NaN against the first node of the
-  deck that no source fixes (vref in the system deck, the clock buffer's
-  inner node in a small deck), which is exactly the node every stop names.
-  Once an iterate holds a NaN the run cannot recover, because the OSDI
-  devices evaluate at the last iterate and every shorter step starts from
-  it again. Small decks of kit cells alone, each run once at tt with a 1 ns
-  ceiling unless noted, show where it comes from:
+  The stops point to a NaN in the solution rather than a node that converges
+  slowly. With ngdebug set, ngspice reported NaNs at the operating point of
+  the transfer deck and of the small decks against one of the first nodes
+  that no source fixes (vref, or the bench clock buffer's inner node), and
+  every stop names one of those same nodes. The NaN warnings run out at the
+  operating point, so the stop itself could not be caught. ngspice's OSDI
+  load code evaluates the devices at the last iterate, so once an iterate
+  holds a NaN every shorter step starts from it again. Small decks of kit
+  cells alone, each run once at tt with a 1 ns ceiling unless noted, show
+  where it comes from:
 
   ========================================================  ==============
   Deck                                                      Stop
@@ -209,7 +211,8 @@ The system bench stopped with "timestep too small"
   35 flops, Gray counts       Sparse  0.5 ns  stopped at 2.25 us
   ==========================  ======  ======  =============================
 
-  Without the .ic on the top plates, KLU at 1 ns lost the operating point
+  With 35 flops and without the .ic on the top plates, KLU at 1 ns lost the
+  operating point
   and Sparse at 1 ns stopped at 1.25 us. The two runs to the end were
   `signoff sim` runs and gave 3.77 uW, a code error of 0.10 LSB and a gain of
   1.020, with the 29-flop controller whose dn glitched, so they stand as the
