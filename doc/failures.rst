@@ -209,6 +209,8 @@ The system bench stopped with "timestep too small"
   35 flops, Gray counts       KLU     0.5 ns  stopped at 2.88 us
   35 flops, Gray counts       Sparse  1 ns    stopped at 10.88 us (740 s)
   35 flops, Gray counts       Sparse  0.5 ns  stopped at 2.25 us
+  35 flops, rshunt=1e13       KLU     1 ns    stopped at 4.00 us
+  35 flops, rshunt=1e13       Sparse  1 ns    stopped at 2.38 us
   ==========================  ======  ======  =============================
 
   With 35 flops and without the .ic on the top plates, KLU at 1 ns lost the
