@@ -13,7 +13,9 @@ from trim_search import (MID_WORD, SearchError, bracket, decision_from, find_tri
 COMMON_MODES = (0.5, 0.25, 0.0)
 RESOLUTION_MV = 0.05
 STEP_GUESS_MV = 0.9
-STOP_NS = 40
+# the fixture clock stays high for 100 ns, and near the trip point at slow the
+# drawn comparator takes longer than 40 ns
+STOP_NS = 100
 TRIM_STEPS = 15.5
 
 FIXTURE = Path(__file__).resolve().parent / "trim_fixture.sp"
