@@ -107,3 +107,96 @@ fix now.
        which fails stuck and inverted codes. Each code is compared with the
        model's code for the same input once the model exists.
      - Row system_gain of our own. The comparison with the model is pending.
+
+Review of the first landing
+---------------------------
+
+The first landing (signed OPEN by its CI run on 2026-12-25) was read again as
+a design review, netlists, benches, controller and CI figures, with three
+short runs beside the reading. D1 to D8 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - At tt the sampled differential 60 ns after the switch opened was off
+       the input by +1.2, +2.8, +2.4 and -0.9 mV at 0.125, 0.375, 0.625 and
+       0.875 V, which bent the transfer by about 4 codes at full scale
+       (third harmonic near -50 dBc). MB pulled boot_n down 43 ps after
+       sample fell, while the switch gate was still up, and took charge from
+       the input and the held plate through MI and MS.
+     - high
+     - boot_n now reaches vin through MI (gated by sample_e) and MJ (gated
+       by sample_d), which are both off before MB pulls it, so MB no longer
+       draws on the input. MT, MB, MIP2, CS and MEP were resized and CQ
+       added on sample to keep every device within VDD + 5%.
+     - Row sampler_bend at every corner (tt, slow and fast) and in the
+       crossings, row sampler_stress_ratio at every corner, and the printed
+       transfer.hd3_dbc.
+   * - D2
+     - The full-scale droop case held the plate at its input, 0.115 LSB at
+       fast, while a real full-scale conversion walks the held plate to a
+       few tens of millivolts with the input still near 1 V.
+     - high
+     - The case now steps the bottom plates through the real drivers as the
+       conversion of code 1016 does. Three switch changes were tried. The
+       row is missed at fast (0.64 LSB) and stands in the pending list.
+     - Row sampler_droop_full at every corner and in the crossings, and
+       the failure notes of the sampler.
+   * - D3
+     - Eight codes all at 1023, or a converter at half gain, passed
+       dc_linearity and conversion, because the line and sine fits leave
+       gain and amplitude free.
+     - high
+     - codes.py prints the fitted gain of the transfer and the signed
+       amplitude of the sine against the nominal 512 codes/V.
+     - Rows transfer_gain and sine_gain (0.9 to 1.05) at every corner, and
+       tests in which constant, half-gain and swapped cases fail them.
+   * - D4
+     - The trim step moves with absolute temperature (0.756 mV at -20 C to
+       1.027 mV at 85 C) and unit mismatch spreads it by 15 to 19% within a
+       corner, against a 0.7 to 1.1 mV window.
+     - medium
+     - None to the limit. The analysis is in the failure notes, the rows
+       stay pending with their best figures, and the trim range against the
+       largest untrimmed offset is printed.
+     - Trim bench at every corner (trim.range_mv and trim.range_margin_mv),
+       and the trim crossings.
+   * - D5
+     - comp_p was registered into a plus flop and its complement into a
+       minus flop, so a mid-rail comp_p at the capture edge could set both
+       or neither.
+     - low
+     - One flop a decision drives dp, and dn is its complement once the
+       bit's taken flag is set.
+     - The whole-converter benches (transfer and sine through d_cosim, system
+       as kit cells). The controller's own bench with a late decision is
+       not built yet and stands in the pending list.
+   * - D6
+     - The decision bench's trip search went on after a hang, and its
+       2 kOhm inputs let the kickback settle in 6 ns.
+     - low
+     - An undecided run ends the search without a figure, and the inputs are
+       fed through 100 kOhm as in the trim fixture.
+     - Decision bench in both configurations.
+   * - D7
+     - The CI run took 35 minutes, 31.5 of them the system bench at a 0.5 ns
+       step ceiling.
+     - medium
+     - CI_TIME_FIX
+     - The CI log and the run table of the README.
+   * - D8
+     - The transfer and sine decks reached their operating point only
+       through ngspice's transient fallback, with the SR latch at its
+       metastable midpoint.
+     - medium
+     - Every converter deck and the sampler bench start the latch in one
+       state and the floating top plates at the common mode.
+     - signoff's notes on those benches, which no longer report the
+       fallback.

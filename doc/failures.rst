@@ -299,6 +299,17 @@ Decision registered twice
   0.62 V on dn, from the count and a decision of 1 changing on one edge, and
   at most 2.7 mV behind the kit buffers that the core puts on every dn.
 
+Clock gates in the kit-cell controller
+  Small decks of kit clock gates stopped ngspice within 2 us (see the NaN
+  stops under Whole converter), and the Gray-count controller clocked its
+  decision groups through three of them. The controller now has no clock
+  gate. Every one of its 38 flops runs on clk with an enable: the reset
+  synchronizer, the counter, sample, compare and valid, one decision flop
+  and one taken flag a bit, and the output register, which holds its code
+  through a multiplexer. dp is the decision flop and dn is the taken flag
+  with the decision low. All 38 flops are clocked every cycle, against 10 in
+  the Gray-count controller, which costs about 3.5 uW more at 4 MHz (28 more flops at about 0.13 uW each).
+
 Whole converter
 ---------------
 

@@ -62,7 +62,7 @@ close $power
 
 # elaborate
 read_verilog -lib $out/kit_cells.v
-read_slang $root/rtl/kotsar_clock_gate.sv $root/rtl/kotsar_ctrl.sv $root/flow/kotsar_ctrl_cells.sv --top kotsar_ctrl_cells
+read_slang $root/rtl/kotsar_ctrl.sv $root/flow/kotsar_ctrl_cells.sv --top kotsar_ctrl_cells
 hierarchy -check -top kotsar_ctrl_cells
 
 # map

@@ -1,5 +1,5 @@
 # controller views: d_cosim library and kit-cell netlist
-CTRL_RTL := rtl/kotsar_ctrl.sv rtl/kotsar_clock_gate.sv
+CTRL_RTL := rtl/kotsar_ctrl.sv
 
 .PHONY: ctrl
 ctrl: build/ctrl/kotsar_ctrl.so build/ctrl/kotsar_ctrl_cells.spice

@@ -3,10 +3,9 @@
 // A 4-bit counter steps through the 16 cycles of a conversion: six cycles of
 // tracking with every bottom plate at vref, then ten comparisons, the first made
 // with no switching. Each decision of bits 9 to 1 is kept in one flop until the
-// end of the conversion. It drives dp directly, and dn once its group's count
-// shows it taken. The rising edge that starts the next conversion loads the
-// result into a clock-gated output register, pulses valid and returns every
-// plate to vref.
+// end of the conversion. It drives dp directly, and dn once its taken flag is
+// set. The rising edge that starts the next conversion loads the result into
+// the output register, pulses valid and returns every plate to vref.
 module kotsar_ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -77,67 +76,40 @@ module kotsar_ctrl (
   // cannot glitch
   assign comp_clk = compare & ~clk;
 
-  // decision flops
-  // Bit k is decided in cycle 15-k. The decisions are clocked in three gated
-  // groups, each enabled for its own three decisions and for the clearing edge
-  // at the end of cycle 15, so they take four clock edges a conversion. Each
-  // decision is registered once, in held, so a late or unresolved comparator
-  // still switches exactly one side.
-  //
-  // dn also needs to know which decisions are made. A decode of the cycle
-  // counter glitches while several counter bits change, and dn would pass the
-  // glitch to a plate, so each group counts its own decisions in Gray code
-  // (00, 01, 11, 10), where every edge changes one bit and each taken flag is
-  // a single gate. The count and a decision of 1 still change on the same
-  // edge, which leaves a runt on dn (up to 0.62 V at tt) that the core's kit
-  // buffers do not pass.
+  // decision and taken flops
+  // Bit k + 1 is decided in cycle 14 - k and switches capacitor k. Each
+  // decision is registered once, so a late or unresolved comparator still
+  // switches exactly one side. Every flop runs on clk itself with an
+  // enable, because small kit-cell decks with clock gates stopped ngspice
+  // with "timestep too small" within 2 us. The taken flag and a decision of
+  // 1 change on the same edge, which can leave a short runt on dn.
   logic [8:0] decision;
   logic [8:0] taken;
-  logic [2:0] group_enable;
-  logic [2:0] group_clk;
 
-  for (genvar g = 0; g < 3; g++) begin : gen_group
-    localparam logic [3:0] First = 4'(6 + 3 * g);
-    localparam int Top = 8 - 3 * g;
+  for (genvar k = 0; k < 9; k++) begin : gen_bit
+    localparam logic [3:0] Decide = 4'(14 - k);
 
-    assign group_enable[g] = live && ((cycle >= First && cycle <= First + 4'd2) || last);
-
-    kotsar_clock_gate gate (.clk(clk), .enable(group_enable[g]), .gated_clk(group_clk[g]));
-
-    // held[2] takes the decision made in cycle First
-    logic [2:0] held;
-    logic [1:0] count;
-
-    always_ff @(posedge group_clk[g] or negedge reset_n)
+    always_ff @(posedge clk or negedge reset_n)
       if (!reset_n) begin
-        held  <= '0;
-        count <= '0;
+        decision[k] <= 1'b0;
+        taken[k]    <= 1'b0;
       end else if (last) begin
-        held  <= '0;
-        count <= '0;
-      end else begin
-        count <= {count[0], ~count[1]};
-        for (int j = 0; j < 3; j++)
-          if (cycle == First + 4'(j))
-            held[2 - j] <= comp_p;
+        decision[k] <= 1'b0;
+        taken[k]    <= 1'b0;
+      end else if (live && cycle == Decide) begin
+        decision[k] <= comp_p;
+        taken[k]    <= 1'b1;
       end
-
-    assign decision[Top -: 3] = held;
-    assign taken[Top -: 3]    = {count[1] | count[0], count[1], count[1] & ~count[0]};
   end
 
   assign dp = decision;
   assign dn = taken & ~decision;
 
   // output register
-  // Loaded once a conversion on the edge that ends cycle 15, while the
-  // decision flops still hold their bits.
-  logic code_clk;
-
-  kotsar_clock_gate code_gate (.clk(clk), .enable(live && last), .gated_clk(code_clk));
-
-  always_ff @(posedge code_clk or negedge reset_n)
-    if (!reset_n) code <= '0;
-    else          code <= {dp, comp_p};
+  // Loaded on the edge that ends cycle 15, while the decision flops still
+  // hold their bits.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)          code <= '0;
+    else if (live && last) code <= {dp, comp_p};
 
 endmodule
