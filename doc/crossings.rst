@@ -146,8 +146,14 @@ that already stands in signoff/pending for the sign-off corners.
      - 0.45
      - 0.61
      - 0.58
-     - TRANSFER_SMFP
-     - TRANSFER_FMSP
+     - 0.46
+     - 0.39
+   * - transfer_gain (0.9 to 1.05)
+     - 1.020
+     - 1.023
+     - 1.023
+     - 1.022
+     - 1.021
 
 The hot crossings give the largest droop, because the off switch leaks most
 at 85 C and the boost is weakest at 1.08 V, and they are the worst case of

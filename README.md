@@ -11,9 +11,12 @@ common mode therefore falls from 0.5 V toward ground during a conversion, and
 it is a double-tail stage with a PMOS input pair and a 5-bit capacitive offset
 trim.
 
-The first cut is built as transistors in every analog block, with the
-conversion controller running either through d_cosim (Verilator) or as kit
-standard cells simulated as transistors. Nothing is drawn yet.
+Every analog block is built as transistors. The comparator, with its trim
+bank and SR latch, is drawn in Magic and every bench that uses it simulates
+its extracted netlist. The sampler, the DACs and their drivers are still
+schematics with estimated wire loads. The conversion controller runs either
+through d_cosim (Verilator) or as kit standard cells simulated as
+transistors.
 
 ## Block diagram
 
@@ -107,8 +110,16 @@ fails listed in signoff/pending. The main run builds everything from source
 and signs off:
 
 ```
-make all && signoff run signoff/kotsar.toml
+make all
+signoff run signoff/kotsar.toml
+signoff run signoff/comparator.toml
 ```
+
+signoff/kotsar.toml holds every row of the converter, judged on the
+schematics and the extracted comparator. signoff/comparator.toml is the
+drawn comparator alone: DRC in the kit's deck, LVS, the decision time on
+its extracted netlist, the two IHP rules measured by layout/rules.py and
+the planted layout faults.
 
 The tests of our own measurement scripts are run by:
 
@@ -116,7 +127,7 @@ The tests of our own measurement scripts are run by:
 make test
 ```
 
-.ci/run installs what these need and runs both, then prints the pending list.
+.ci/run installs what these need and runs them all, then prints the pending list.
 pytest is installed with pip because the machine's Python has no packaged
 copy.
 
@@ -129,7 +140,10 @@ copy.
 | xschem | netlists of the leaf schematics |
 | Verilator and ngspice's vlnggen | the controller for d_cosim |
 | Yosys with read_slang | the controller mapped to sg13g2_stdcell and written as SPICE |
-| Python 3 with numpy, pytest | measurement scripts and their tests |
+| Magic | the comparator layout, from layout/comparator.tcl |
+| KLayout and its Python module | DRC through signoff, the rule measurement and the layout picture |
+| Netgen | LVS through signoff |
+| Python 3 with numpy, pytest, klayout | measurement scripts and their tests |
 
 The PDK is IHP SG13G2 under PDK_ROOT.
 
@@ -155,15 +169,18 @@ bench alone took 31.5; the rest ran beside it.
 
 | Folder | Holds |
 |---|---|
-| xschem/ | leaf schematics, their generators, MOS symbols with junction areas, xschemrc |
+| xschem/ | leaf schematics, MOS symbols with junction areas, xschemrc |
 | spice/ | kotsar.spice, the hand-written top above the leaf cells |
-| rtl/ | the conversion controller and its clock gate |
+| rtl/ | the conversion controller |
 | flow/ | Yosys script that maps the controller to kit cells |
+| layout/ | comparator.tcl for Magic, the rule measurement and the layout snapshot |
 | tb/ | ngspice decks, the trim search and the code measurement |
 | tests/ | tests of the measurement scripts, cases/, faults/ |
-| signoff/ | kotsar.toml, the copied limits, pending |
-| doc/ | design_review.rst, failures.rst |
+| signoff/ | kotsar.toml, comparator.toml, the copied limits, pending |
+| crossings/ | configurations of the crossings, run by `make crossings` |
+| doc/ | design_review.rst, failures.rst, crossings.rst, the layout picture |
 
-Three leaf schematics are typed out by xschem/make_schematics.py and the
-comparator by xschem/make_comparator.py. Each generated file says so in its
-first text, and is changed by editing its script and running it again.
+Every schematic is an xschem sheet and is edited as one. The comparator's
+trim units are vector instances, so each netlists as its own line with its
+own mismatch draw. doc/comparator_layout.png is made from the built GDS by
+`make doc/comparator_layout.png`.
