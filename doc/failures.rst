@@ -385,15 +385,29 @@ The system bench stopped with "timestep too small"
   35 flops, Gray counts       Sparse  0.5 ns  stopped at 2.25 us
   35 flops, rshunt=1e13       KLU     1 ns    stopped at 4.00 us
   35 flops, rshunt=1e13       Sparse  1 ns    stopped at 2.38 us
+  38 flops, no clock gate     KLU     1 ns    stopped at 16.13 us
+  38 flops, no clock gate     KLU     0.5 ns  stopped at 15.63 us
+  38 flops, maxord=2          KLU     1 ns    stopped at 16.13 us
+  38 flops, gmin=1e-13        KLU     1 ns    stopped at 10.38 us
+  38 flops, no clock gate     Sparse  1 ns    stopped at 16.38 us
+  38 flops, 2 ns clock edges  Sparse  1 ns    stopped at 3.50 us
+  38 flops, no clock gate     Sparse  0.5 ns  stopped at 1.13 us
+  38 flops, no clock gate     Sparse  0.8 ns  to the end, 19.5 minutes
   ==========================  ======  ======  =============================
+
+  The last eight rows are `signoff sim` runs of the present tree at tt, made
+  side by side. The deck keeps the one that ran to the end (sparse solver,
+  0.8 ns ceiling), which gave 6.92 uW, a code error of 0.35 LSB and a gain of
+  1.022. It holds only for this netlist, so any change to the controller,
+  the analog cells or the deck needs the system bench rerun, and the cause
+  of the NaN is still not found.
 
   With 35 flops and without the .ic on the top plates, KLU at 1 ns lost the
   operating point
   and Sparse at 1 ns stopped at 1.25 us. The two runs to the end were
   `signoff sim` runs and gave 3.77 uW, a code error of 0.10 LSB and a gain of
   1.020, with the 29-flop controller whose dn glitched, so they stand as the
-  best figures of the system rows but not of the present controller. The
-  deck is left at 1 ns with KLU, where it stops at 4.13 us. The 2 ns run took 10 Newton
+  best figures of the system rows for that controller. The 2 ns run took 10 Newton
   iterations a time point against 3.5 at 1 ns, so a longer ceiling is no
   faster either. KLU took a 2 us piece of the deck from 127 to 109 s; the
   rest of the time is spent evaluating the controller's transistors.

@@ -55,14 +55,15 @@ xloadv loadv valid bench vss sg13g2_buf_1
 .save v(xdut.sample) v(valid) v(vinp) v(vinn) v(code9) v(code8) v(code7) v(code6) v(code5)
 + v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd) i(vref_source) v(vdd) v(vref_in)
 
-* Most of the run time goes into the controller's transistors. KLU took a 2 us
-* piece of this deck from 127 to 109 s, and the deck has no .noise that it
-* would upset. ngspice stops this deck with a NaN at some clock edge, wherever
-* the ceiling is set (at 4.13 us at tt with the present controller); the
-* failure notes, Whole converter, keep the runs.
-.option klu
+* ngspice stops this deck with "timestep too small" after a NaN at some
+* clock edge of the kit-cell controller, and where it stops moves with every
+* change to the netlist or the step. With this controller the sparse solver
+* and a 0.8 ns ceiling run to the end at tt (19.5 minutes), while KLU at 1 ns,
+* 0.5 ns and 1 ns with maxord=2, and the sparse solver at 0.5 ns and 1 ns,
+* stopped between 1.1 and 16.4 us. The failure notes, Whole converter, keep
+* the runs.
 .control
-tran 1n 16.8u 0 1n
+tran 1n 16.8u 0 0.8n
 meas tran vdd_current avg vdd#branch from=4.625u to=16.625u
 meas tran vref_current avg vref_source#branch from=4.625u to=16.625u
 let power_vdd = -vdd_current * v(vdd)[0] * 1e6
