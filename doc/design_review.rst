@@ -189,7 +189,11 @@ short runs beside the reading. D1 to D8 are its findings.
      - The CI run took 35 minutes, 31.5 of them the system bench at a 0.5 ns
        step ceiling.
      - medium
-     - CI_TIME_FIX
+     - The stops at a 1 ns step come from a NaN in ngspice's solution at clock
+       edges of the kit-cell controller, which no deck option removed. The
+       controller now has no clock gate, and the system deck runs it with
+       the sparse solver at a 0.8 ns ceiling, 19.5 minutes at tt. The cause
+       of the NaN is not found, and the setting holds for this netlist only.
      - The CI log and the run table of the README.
    * - D8
      - The transfer and sine decks reached their operating point only
