@@ -11,9 +11,11 @@ benches and bounds as signoff/kotsar.toml, with the comparator simulated
 from its extracted layout and the other blocks from their schematics.
 
 The figures were made on 2026-12-25 by ``signoff sim`` of each bench at each
-crossing, on the tree that adds the 0.3 um MEP to the sampler (commit
-ad45353 and its successors up to the controller without clock gates). The
-trim bench ran two mismatch samples at each crossing.
+crossing, on the trees from commit ad45353 (the sampler with its 0.3 um
+MEP) to 1837200 (the controller without clock gates), which differ from one
+another only in the controller and in the trim search's stop time. The
+transfer ran with the present controller, and the trim search with its
+present stop time. The trim bench ran two mismatch samples at each crossing.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -157,8 +159,8 @@ that already stands in signoff/pending for the sign-off corners.
 
 The hot crossings give the largest droop, because the off switch leaks most
 at 85 C and the boost is weakest at 1.08 V, and they are the worst case of
-the droop rows (0.75 and 2.63 LSB at fast_hot_low against 0.64 and 2.21 at
-fast). The trim step follows temperature as the failure notes explain, so it
+the droop rows (0.75 and 2.63 LSB at fast_hot_low against 0.56 and 2.18 at
+fast in the CI run of 150060f). The trim step follows temperature as the failure notes explain, so it
 is high at the hot crossings and low at slow_mos_fast_passives, where the
 trim units are also 10% smaller.
 

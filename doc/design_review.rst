@@ -146,7 +146,8 @@ short runs beside the reading. D1 to D8 are its findings.
      - high
      - The case now steps the bottom plates through the real drivers as the
        conversion of code 1016 does. Three switch changes were tried. The
-       row is missed at fast (0.64 LSB) and stands in the pending list.
+       row is missed at fast (0.56 LSB in the CI run of 150060f) and
+       stands in the pending list.
      - Row sampler_droop_full at every corner and in the crossings, and
        the failure notes of the sampler.
    * - D3
@@ -192,8 +193,9 @@ short runs beside the reading. D1 to D8 are its findings.
      - The stops at a 1 ns step come from a NaN in ngspice's solution at clock
        edges of the kit-cell controller, which no deck option removed. The
        controller now has no clock gate, and the system deck runs it with
-       the sparse solver at a 0.8 ns ceiling, 19.5 minutes at tt. The cause
-       of the NaN is not found, and the setting holds for this netlist only.
+       the sparse solver at a 0.8 ns ceiling. The CI run of 150060f took
+       29.1 minutes, 23.1 of them the system bench. The cause of the NaN is
+       not found, and the setting holds for this netlist only.
      - The CI log and the run table of the README.
    * - D8
      - The transfer and sine decks reached their operating point only

@@ -111,7 +111,8 @@ Full-scale droop with the DAC walking the plate
   width of MS, but 0.25 LSB would still need MS below 2 um, which would take
   the on-resistance at slow well past 500 ohm (it is 413 ohm at 3 um, and
   the narrower switch was not simulated for it). The row stands in the
-  pending list with 0.641 LSB.
+  pending list. With MEP at 0.3 um (above) the CI run of 150060f gives
+  0.56 LSB at fast.
 
 Sampler bench run time with the bend sweep
   The bench now runs the eleven-input bend sweep (7.7 us at a 2 ns step)

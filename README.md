@@ -68,38 +68,79 @@ full-scale test tones are set at -0.5 dBFS of the measured range.
 
 ## Results
 
-Every figure below is from the schematics (no layout exists yet) and was made
-by the `.ci/run` of commit 4b04f8d on a fresh clone on 2026-12-25, that is by
-`signoff run signoff/kotsar.toml`; the per-corner values are from its
-build/signoff/kotsar/spec/values.csv. The corners are tt (1.2 V, 27 C), slow
-(ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
+Every figure below was made by the `.ci/run` of commit 150060f on a fresh
+clone with an empty HOME on 2026-12-25, that is by `signoff run` of
+signoff/kotsar.toml and signoff/comparator.toml; the per-corner values are
+from build/signoff/kotsar/spec/values.csv. The comparator is simulated from
+its extracted layout in every bench that uses it, and the sampler, DACs,
+drivers and kit cells from their schematics. signoff labels such a figure
+"met on the schematic", because kind models does not tell the two apart.
+The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and
+fast (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| dc_linearity | at most 1.5 LSB | 1.25 | 0.93 | 1.33 | transfer |
-| conversion | at most 2 LSB | 1.25 | 1.06 | 1.31 | sine |
-| conversion_typical | at most 2 LSB | 0.50 (fitted gain 1.019) | | | system |
-| power | at most 10 uW | 4.33 (VDD 4.00, VREF 0.33) | | | system |
-| decision_time | at most 50 ns | 6.2 to 7.9 | 10.3 to 16.7 | 3.9 to 4.5 | decision, over 0, 0.25 and 0.5 V |
-| offset_trimmed | within 1.2 mV | -0.46 to 0.50 | -0.38 to 0.35 | -0.54 to 0.59 | trim, 20 samples |
-| offset_untrimmed | printed | sigma 1.66 | sigma 1.49 | sigma 2.08 | trim, 20 samples (mV) |
+| dc_linearity | at most 1.5 LSB | 0.41 | 0.45 | 0.61 | transfer |
+| conversion | at most 2 LSB | 0.35 | 0.43 | 0.63 | sine |
+| conversion_typical | at most 2 LSB | 0.35 (fitted gain 1.022) | | | system |
+| power | at most 10 uW | 6.92 (VDD 6.46, VREF 0.46) | | | system |
+| decision_time | at most 50 ns | 12.6 to 15.6 | 21.6 to 32.1 | 8.7 to 9.9 | decision, over 0, 0.25 and 0.5 V |
+| offset_trimmed | within 1.2 mV | -0.33 to 0.48 | -0.30 to 0.36 | -0.54 to 0.47 | trim, 20 samples |
+| offset_untrimmed | printed | -2.48 to 5.00 | -2.00 to 4.25 | -2.96 to 6.96 | trim, 20 samples (mV) |
 | trim_code | at most 1 code | not run | | | waits for the tester task |
 | sndr, sndr_stretch | at least 58 dB, 60 dB | not run | | | waits for the model |
 | model_agreement | at most 2 LSB | not run | | | waits for the model |
 | logic rows | | not run | | | wait for the logic bench and flow |
 
-The rows of our own that hold the block targets are in signoff/kotsar.toml.
-Three of them are missed and stand in signoff/pending. The trim step between
-words 15 and 16 spreads from 0.66 to 1.24 mV over the samples and corners
-against its 0.7 to 1.1 mV window, and the sampler's differential droop with
-the input swung to the opposite full scale during hold is 2.31 LSB at fast
-against 0.25 LSB. doc/failures.rst keeps the attempts.
+The rows of our own hold the block targets and the review's findings.
 
-signoff notes that the transfer and sine benches reach their operating point
-only through ngspice's transient fallback. The comparator's SR latch has no
-reset and sits there at its metastable midpoint until the first comparison
-sets it, as a full-swing set or reset input does from any state. The system
-bench starts the latch in one state instead.
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| sampler_bend | at most 0.25 LSB | 0.16 | 0.10 | 0.15 |
+| sampler_droop_mid | at most 0.25 LSB | 0.0002 | 0.0001 | 0.0004 |
+| sampler_droop_full | at most 0.25 LSB | 0.006 | 0.0006 | 0.56, missed |
+| sampler_droop_swing | at most 0.25 LSB | 0.034 | 0.009 | 2.18, missed |
+| sampler_ron | at most 500 ohm | 296 | 412 | 267 |
+| sampler_ron_variation | at most 30% | 16.8 | 27.9 | 20.9 |
+| sampler_stress | at most 1.386 V at fast | | | 1.364 |
+| sampler_stress_ratio | at most 1.05 of VDD | 1.034 | 1.045 | 1.033 |
+| dac_settling | at most 100 ns | 5.3 | 10.1 | 5.0 |
+| decision_trip | within 0.98 mV | 0.57 to 0.62 | 0.40 to 0.45 | 0.80 to 0.82 |
+| trim_step_cm500 | 0.7 to 1.1 mV | 0.73 to 0.99 | 0.62 to 0.77, missed | 0.88 to 1.18, missed |
+| trim_step_cm0 | 0.7 to 1.1 mV | 0.75 to 0.98 | 0.60 to 0.79, missed | 0.86 to 1.16, missed |
+| trim_step_spread | at most 10% | 20.9 on one sample, missed | 20 on one sample, missed | 5.3 |
+| offset_cm_shift | at most 1 mV | 0.22 | 0.22 | 0.23 |
+| transfer_gain, sine_gain | 0.9 to 1.05 | 1.021, 1.021 | 1.020, 1.021 | 1.023, 1.024 |
+| transfer_hd3 | printed | -77.4 dBc | -71.6 dBc | -62.0 dBc |
+| trim_range_margin | printed | 8.1 to 15.2 mV | 5.9 to 11.8 mV | 8.4 to 17.4 mV |
+| system_gain | 0.9 to 1.05 | 1.022 | | |
+
+The missed rows stand in signoff/pending, and doc/failures.rst keeps their
+attempts and the analysis of the trim step, which follows kT/q of the
+weak-inversion input pair. The trim range covers the largest untrimmed
+offset of every sample with at least 5.9 mV to spare.
+
+The drawn comparator (signoff/comparator.toml, SIGNOFF PASS) is clean in
+the kit's DRC deck, matches its schematic in LVS, and covers 4308 um^2
+(comparator.area_um2). Its first-stage nodes carry 29.18 and 29.20 fF
+(the extracted netlist of that run), its largest distance to a substrate tie is 4.1 um
+against the 20 um of LU.b, and no wide-line spacing is violated. The
+extracted comparator takes 320 to 520 fJ a decision against the plan's
+100 fJ, which is about 1.3 uW of the total power, because its latch and
+output nets carry the drawn wiring.
+
+The system bench runs the controller as 38 kit flops, all clocked every
+cycle, because ngspice stops the deck with "timestep too small" after a NaN
+at clock edges of gated kit cells (doc/failures.rst, Whole converter). The
+sparse solver with a 0.8 ns ceiling runs it to the end for this netlist
+only, and any change to the controller, the analog cells or the deck needs
+the system bench rerun.
+
+The crossings of the specification's ranges are in doc/crossings.rst
+(`make crossings`, run once outside CI). Every block worked at every
+crossing once the sampler was mended. The droop rows are worst at the fast
+and hot crossing at 1.08 V (0.75 and 2.63 LSB), and the trim step moves
+outside its window at the hot crossings and at slow MOS with fast passives.
 
 ## Sign-off
 
@@ -149,21 +190,22 @@ The PDK is IHP SG13G2 under PDK_ROOT.
 
 ## Run time
 
-Time of one run of each bench in the `.ci/run` above: eight runs at a time on
-eight cores, one ngspice thread a run, so each run's wall time is close to its
-CPU time. The whole `.ci/run` took 35 minutes (2091 s), of which the system
-bench alone took 31.5; the rest ran beside it.
+Time of one run of each bench in the `.ci/run` above: up to eight runs at a
+time on eight cores, one ngspice thread a run. The whole `.ci/run` took
+29.1 minutes (1747 s), of which the system bench alone took 23.1; the rest
+ran beside it.
 
 | Bench | Runs in `signoff run` | Minutes each |
 |---|---|---|
-| sampler | 3 corners | 0.14 to 0.17 |
+| sampler | 3 corners | 1.1 to 1.3 |
 | dac_settle | 3 corners | under 0.1 |
-| decision | 3 corners x 3 common modes | 0.20 to 0.25 |
-| trim | 20 samples at 3 corners | 0.12 to 0.28 a sample |
-| transfer | 3 corners | 4.5 to 4.8 |
-| sine | 3 corners | 4.5 to 4.6 |
-| system | tt | 31.5 |
-| fault comparator_tail_length | decision, short runs | 40 s for the whole check |
+| decision | 3 corners x 3 common modes | 0.27 to 0.37 |
+| trim | 20 samples at 3 corners | 0.16 to 0.56 a sample |
+| transfer | 3 corners | 5.7 to 5.8 |
+| sine | 3 corners | 5.7 to 5.9 |
+| system | tt | 23.1 |
+| fault sampler_boot_early | sampler, 3 corners | 73 s for the whole check |
+| comparator.toml | DRC, LVS, decision, rules, 2 faults | under 1 minute of checks |
 
 ## Files
 
