@@ -172,7 +172,7 @@ def measure(decide):
 
     # Words 0 and 31 move the trip 15.5 steps either way from the offset.
     figures["range_mv"] = TRIM_STEPS * step
-    figures["range_margin_mv"] = TRIM_STEPS * step - abs(figures["offset_before_mv"])
+    figures["range_margin_mv"] = figures["range_mv"] - abs(figures["offset_before_mv"])
     return figures
 
 
