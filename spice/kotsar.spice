@@ -5,6 +5,13 @@
 + dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + trim4 trim3 trim2 trim1 trim0 comp_p comp_n vdd vss
 
+* comparator and its output cells
+* ngspice draws mismatch instance by instance in netlist order. The comparator
+* comes first, so it draws the same values here as alone in the trim fixture.
+xcomp topp topn clk_a trim4 trim3 trim2 trim1 trim0 outp outn vdd vss comparator
+xbuf_outp comp_p outp vdd vss sg13g2_buf_1
+xbuf_outn comp_n outn vdd vss sg13g2_buf_1
+
 * controller to analog
 xbuf_sample sample_a sample vdd vss sg13g2_buf_2
 xbuf_clk clk_a comp_clk vdd vss sg13g2_buf_2
@@ -57,21 +64,17 @@ xdrive_n2 dna2 bn2 vref vdd vss cdac_driver
 xdrive_n1 dna1 bn1 vref vdd vss cdac_driver
 xdrive_n0 dna0 bn0 vref vdd vss cdac_driver
 
-* comparator and its output cells
-xcomp topp topn clk_a trim4 trim3 trim2 trim1 trim0 outp outn vdd vss comparator
-xbuf_outp comp_p outp vdd vss sg13g2_buf_1
-xbuf_outn comp_n outn vdd vss sg13g2_buf_1
 .ends kotsar_core
 
 * whole macro with the controller as kit cells
 .subckt kotsar vinp vinn vref clk rst_n trim4 trim3 trim2 trim1 trim0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid vdd vss
+xcore vinp vinn vref sample comp_clk
++ dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ trim4 trim3 trim2 trim1 trim0 comp_p comp_n vdd vss kotsar_core
 xbuf_clkin clk_i clk vdd vss sg13g2_buf_2
 xbuf_rstin rst_i rst_n vdd vss sg13g2_buf_1
 xctrl clk_i rst_i comp_p comp_n sample comp_clk
 + dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid vdd vss kotsar_ctrl_cells
-xcore vinp vinn vref sample comp_clk
-+ dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ trim4 trim3 trim2 trim1 trim0 comp_p comp_n vdd vss kotsar_core
 .ends kotsar

@@ -3,6 +3,14 @@ kotsar sine: eight full-speed conversions of a near-Nyquist tone, controller thr
 .include ../spice/kotsar.spice
 .include cosim_controller.spice
 
+* converter, core first so the comparator draws its mismatch first
+xcore vinp vinn vref sample comp_clk
++ dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ trim_high trim_low trim_low trim_low trim_low comp_p comp_n vdd vss kotsar_core
+xctrl clk rst_n comp_p comp_n sample comp_clk
++ dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid cosim_controller
+
 * supplies and reference
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -27,14 +35,6 @@ rinn vinn_in vinn 1k
 * trim at the mid word 16
 vtrim_high trim_high 0 {vdd}
 vtrim_low trim_low 0 0
-
-* converter
-xctrl clk rst_n comp_p comp_n sample comp_clk
-+ dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid cosim_controller
-xcore vinp vinn vref sample comp_clk
-+ dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ trim_high trim_low trim_low trim_low trim_low comp_p comp_n vdd vss kotsar_core
 
 * The comparator's SR latch has no reset, and a symmetric operating point
 * leaves it at its metastable midpoint, so it starts in one of its two states.

@@ -3,6 +3,10 @@ kotsar system: whole macro with the controller as kit-cell transistors, three co
 .include ../spice/kotsar.spice
 .include ../build/ctrl/kotsar_ctrl_cells.spice
 
+* the macro, first so the comparator draws its mismatch first
+xdut vinp vinn vref clk rst_n trim_high trim_low trim_low trim_low trim_low
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid vdd vss kotsar
+
 * supplies and reference
 * The bench's own buffers sit on a supply of their own, so power counts the macro alone.
 vdd vdd 0 {vdd}
@@ -29,9 +33,7 @@ rinn vinn_in vinn 1k
 vtrim_high trim_high 0 {vdd}
 vtrim_low trim_low 0 0
 
-* the macro, code outputs loaded by kit buffers
-xdut vinp vinn vref clk rst_n trim_high trim_low trim_low trim_low trim_low
-+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid vdd vss kotsar
+* code outputs loaded by kit buffers
 xload9 load9 code9 bench vss sg13g2_buf_1
 xload8 load8 code8 bench vss sg13g2_buf_1
 xload7 load7 code7 bench vss sg13g2_buf_1

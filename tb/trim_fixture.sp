@@ -1,5 +1,8 @@
 * kotsar comparator trim fixture, included by tb/trim.py after the models and cells
 
+* The comparator comes first, so it draws the same mismatch as first in the converter decks.
+xd inp inn clk t4 t3 t2 t1 t0 outp outn vdd 0 comparator
+
 * The top plates float during a conversion, so the 3.2 pF inputs are fed
 * through 100 kOhm: the operating point sets them and the kickback stays on them.
 vdd vdd 0 {vdd}
@@ -22,7 +25,6 @@ vt1 t1 0 0
 vt0 t0 0 0
 
 * comparator loaded by kit buffers
-xd inp inn clk t4 t3 t2 t1 t0 outp outn vdd 0 comparator
 xlp yp outp vdd 0 sg13g2_buf_1
 xln yn outn vdd 0 sg13g2_buf_1
 

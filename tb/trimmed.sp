@@ -3,6 +3,14 @@ kotsar trimmed: shorted inputs at mid-scale with a given trim word, two conversi
 .include ../spice/kotsar.spice
 .include cosim_controller.spice
 
+* converter, core first so the comparator draws its mismatch first
+xcore vinp vinn vref sample comp_clk
++ dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ trim4 trim3 trim2 trim1 trim0 comp_p comp_n vdd vss kotsar_core
+xctrl clk rst_n comp_p comp_n sample comp_clk
++ dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid cosim_controller
+
 * supplies and reference
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -28,14 +36,6 @@ vtrim3 trim3 0 {vdd*(floor(trim_word/8)-2*floor(trim_word/16))}
 vtrim2 trim2 0 {vdd*(floor(trim_word/4)-2*floor(trim_word/8))}
 vtrim1 trim1 0 {vdd*(floor(trim_word/2)-2*floor(trim_word/4))}
 vtrim0 trim0 0 {vdd*(trim_word-2*floor(trim_word/2))}
-
-* converter
-xctrl clk rst_n comp_p comp_n sample comp_clk
-+ dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid cosim_controller
-xcore vinp vinn vref sample comp_clk
-+ dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ trim4 trim3 trim2 trim1 trim0 comp_p comp_n vdd vss kotsar_core
 
 * The comparator's SR latch has no reset, and a symmetric operating point
 * leaves it at its metastable midpoint, so it starts in one of its two states.
