@@ -126,9 +126,10 @@ module kotsar (
     if (file == 0) $fatal(1, "kotsar: cannot open %s", path);
     while ($fgets(line, file)) begin
       count = $sscanf(line, "%s %f", name, value);
-      if (count <= 0 || name.substr(0, 0) == "#") continue;
-      if (count != 2) $fatal(1, "kotsar: %s: cannot read the line %s", path, line);
-      set_parameter(name, value);
+      if (count > 0 && name.substr(0, 0) != "#") begin
+        if (count != 2) $fatal(1, "kotsar: %s: cannot read the line %s", path, line);
+        set_parameter(name, value);
+      end
     end
     $fclose(file);
 
@@ -241,19 +242,20 @@ module kotsar (
   task automatic advance();
     real seconds, tau_p, tau_n;
     seconds = ($realtime - last_ns) * 1e-9;
-    if (seconds <= 0.0) return;
-    if (sample) begin
-      tau_p = (source_ohm + on_resistance(vinp)) * ctop_p;
-      tau_n = (source_ohm + on_resistance(vinn)) * ctop_n;
-      held_p = tracked(held_p, last_vinp, vinp, tau_p, seconds);
-      held_n = tracked(held_n, last_vinn, vinn, tau_n, seconds);
-    end else begin
-      held_p += leakage(top_p(), vinp) * seconds / ctop_p + cds / ctop_p * (vinp - last_vinp);
-      held_n += leakage(top_n(), vinn) * seconds / ctop_n + cds / ctop_n * (vinn - last_vinn);
+    if (seconds > 0.0) begin
+      if (sample) begin
+        tau_p = (source_ohm + on_resistance(vinp)) * ctop_p;
+        tau_n = (source_ohm + on_resistance(vinn)) * ctop_n;
+        held_p = tracked(held_p, last_vinp, vinp, tau_p, seconds);
+        held_n = tracked(held_n, last_vinn, vinn, tau_n, seconds);
+      end else begin
+        held_p += leakage(top_p(), vinp) * seconds / ctop_p + cds / ctop_p * (vinp - last_vinp);
+        held_n += leakage(top_n(), vinn) * seconds / ctop_n + cds / ctop_n * (vinn - last_vinn);
+      end
+      last_vinp = vinp;
+      last_vinn = vinn;
+      last_ns = $realtime;
     end
-    last_vinp = vinp;
-    last_vinn = vinn;
-    last_ns = $realtime;
   endtask
 
   initial begin

@@ -42,12 +42,14 @@ module model_bench;
     if (file == 0) $fatal(1, "model_bench: cannot open %s", path);
     while ($fgets(line, file)) begin
       count = $sscanf(line, "%f %f %f", time_ns, level_p, level_n);
-      if (count <= 0) continue;
-      if (count != 3) $fatal(1, "model_bench: %s: cannot read the line %s", path, line);
-      if (points_ns.size() > 0 && time_ns <= points_ns[$]) $fatal(1, "model_bench: %s: time goes back at %f", path, time_ns);
-      points_ns.push_back(time_ns);
-      points_p.push_back(level_p);
-      points_n.push_back(level_n);
+      if (count > 0) begin
+        if (count != 3) $fatal(1, "model_bench: %s: cannot read the line %s", path, line);
+        if (points_ns.size() > 0 && time_ns <= points_ns[$])
+          $fatal(1, "model_bench: %s: time goes back at %f", path, time_ns);
+        points_ns.push_back(time_ns);
+        points_p.push_back(level_p);
+        points_n.push_back(level_n);
+      end
     end
     $fclose(file);
     if (points_ns.size() < 2) $fatal(1, "model_bench: %s holds fewer than two points", path);
