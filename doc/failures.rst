@@ -263,6 +263,34 @@ Undecided runs of the trim fixture at slow
   in the trim fixture has to grow towards the 100 ns for which its clock
   stays high, or the latch nodes have to lose wiring; neither is done yet.
 
+Trim step with both halves buffered
+  Once the fn units were driven by inverters of their own instead of the
+  trim pins, the trim step without mismatch on the schematic at tt fell
+  from 1.22 to 1.11 mV at 0.5 V common mode and to 1.01 mV at 0 V. The
+  cause is that fp and fn pull on the unit channels as they rise, and the
+  output resistance of a minimum driver lets its bit line follow a little.
+  Bit 4 carries 16 units on one driver, so it loses more than bits 0 to 3
+  together and the difference between words 15 and 16 shrinks. Drivers
+  eight times wider gave 1.33 mV. Drivers twice the minimum (PMOS 0.6 um,
+  NMOS 0.3 um) give 1.22, 1.20 and 1.20 mV at 0.5, 0.25 and 0 V, and the
+  NMOS width alone changes nothing, because the units that count are the
+  inverted ones held at vdd. On the extracted comparator the step without
+  mismatch is 0.88 mV at 0.5 V as before, and the offset without mismatch
+  fell from 0.14 to 0.04 mV now that both halves are driven alike. These
+  are runs of tb/trim.py at tt with the kit's model sections without
+  mismatch. With mismatch, `signoff sim signoff/kotsar.toml trim --corner
+  tt` gives steps of 0.69 to 1.07 mV (mean 0.88) and a trimmed offset of
+  -0.37 to 0.39 mV over 20 samples.
+
+fn unit drivers beside the fn bus
+  The outputs of the fn unit drivers first ran on the free levels nearest
+  row B', about 8 um from the fn bus. That is within the side halo of the
+  kit's Magic extraction rules, so those tracks took fringe from fn that
+  fp does not lose, and fn came out at
+  29.13 fF against 29.18 fF on fp (`signoff extract signoff/comparator.toml
+  comparator`). On the levels of clk, clkb and s past their risers, over
+  9 um away, fp and fn carry 29.18 and 29.20 fF, as before the change.
+
 Controller
 ----------
 

@@ -40,6 +40,7 @@ array set shape {
     p,0.15,0.9  {0.67 0.305 0.46}   p,2.25,0.2 {0.29 1.345 1.495}  p,0.5,0.13 {0.255 0.47 0.62}
     p,0.25,0.36 {0.4 0.345 0.495}
     p,0.3,0.13  {0.255 0.37 0.52}   p,0.15,0.13 {0.285 0.37 0.52}  p,0.15,0.36 {0.4 0.305 0.46}
+    p,0.6,0.13  {0.255 0.52 0.67}   n,0.3,0.13  {0.255 0.37 0.52}
 }
 
 # nets of each device: drain gate source
@@ -223,6 +224,8 @@ riser -1.2 {5.65 -5.2}
 # Trim bank
 # Bit k has 2^k units on each side, bit 4 first. The fp units sit above the
 # axis and the fn units below it, side by side between the fp and fn buses.
+# Both halves are driven by inverters in rows B' and C', the fp units by
+# t<k>b and the fn units by t<k>a.
 set upper {}
 set lower {}
 set unit 0
@@ -230,7 +233,7 @@ foreach bit {4 3 2 1 0} {
     for {set index 0} {$index < (1 << $bit)} {incr index} {
         set x [expr {17.5 + 1.8 * $unit}]
         lappend upper [list UB${bit}_$index p 0.25 0.36 $x [list t${bit}b fp t${bit}b]]
-        lappend lower [list UA${bit}_$index p 0.25 0.36 $x [list trim$bit fn trim$bit]]
+        lappend lower [list UA${bit}_$index p 0.25 0.36 $x [list t${bit}a fn t${bit}a]]
         incr unit
     }
 }
@@ -239,10 +242,12 @@ row -3.0 $lower
 set units_right [expr {17.5 + 1.8 * ($unit - 1)}]
 
 # The bit lines rise to the trim inverters past the end of the buses, so
-# that neither bus is crossed by them.
+# that neither bus is crossed by them. The trim pins sit on short risers
+# between the inverters and the clock risers.
 proc bit_riser {kind bit} {
     global units_right
-    return [expr {$units_right + 1.9 + 1.2 * (4 - $bit) + ($kind eq "trim" ? 0.6 : 0)}]
+    if {$kind eq "trim"} { return [expr {49.2 + 0.6 * (4 - $bit)}] }
+    return [expr {$units_right + 1.9 + 1.2 * (4 - $bit) + ($kind eq "a" ? 0.6 : 0)}]
 }
 
 set bits_upper {}
@@ -256,10 +261,10 @@ foreach item $lower { set name [lindex $item 0]; lappend bits_lower [list $name 
 foreach bit {4 3 2 1 0} {
     set level [expr {0.3 + 0.41 * $bit}]
     dict set tracks_upper t${bit}b $level
-    dict set tracks_lower trim$bit [expr {-$level}]
+    dict set tracks_lower t${bit}a [expr {-$level}]
     set column [expr {4 - $bit}]
     dict set reach_upper t${bit}b [bit_riser t $bit]
-    dict set reach_lower trim$bit [bit_riser trim $bit]
+    dict set reach_lower t${bit}a [bit_riser a $bit]
 }
 channel $tracks_upper $bits_upper $reach_upper
 channel $tracks_lower $bits_lower $reach_lower
@@ -286,16 +291,22 @@ set row_b_lower {
     {MR2 n 0.15 0.13 18 {fn clkb vss}}   {MIA n 3 0.3 21 {xa fn vss}}
     {MNA n 0.5 0.13 24 {sb rb xa}}       {MIS0 n 0.15 0.13 27 {s sb vss}}
     {MS7 n 0.15 0.13 30 {outn s vss}}    {MS8 n 0.15 0.13 33 {outn outp vss}}
-    {MT4N n 0.15 0.13 36 {t4b trim4 vss}} {MT3N n 0.15 0.13 39 {t3b trim3 vss}}
-    {MT2N n 0.15 0.13 42 {t2b trim2 vss}} {MT1N n 0.15 0.13 45 {t1b trim1 vss}}
-    {MT0N n 0.15 0.13 48 {t0b trim0 vss}}
+    {MTB4N n 0.3 0.13 36 {t4b trim4 vss}} {MTB3N n 0.3 0.13 39 {t3b trim3 vss}}
+    {MTB2N n 0.3 0.13 42 {t2b trim2 vss}} {MTB1N n 0.3 0.13 45 {t1b trim1 vss}}
+    {MTB0N n 0.3 0.13 48 {t0b trim0 vss}}
+    {MTA4N n 0.3 0.13 60 {t4a t4b vss}}  {MTA3N n 0.3 0.13 63 {t3a t3b vss}}
+    {MTA2N n 0.3 0.13 66 {t2a t2b vss}}  {MTA1N n 0.3 0.13 69 {t1a t1b vss}}
+    {MTA0N n 0.3 0.13 72 {t0a t0b vss}}
 }
 set row_c_lower {
     {MPA p 0.5 0.13 19.5 {sb rb vdd}}    {MRS p 0.3 0.13 22.5 {sb clk vdd}}
     {MIS1 p 0.3 0.13 25.5 {s sb vdd}}    {MS5 p 0.3 0.13 28.5 {s2 s vdd}}
-    {MS6 p 0.3 0.13 31.5 {outn outp s2}} {MT4P p 0.3 0.13 34.5 {t4b trim4 vdd}}
-    {MT3P p 0.3 0.13 37.5 {t3b trim3 vdd}} {MT2P p 0.3 0.13 40.5 {t2b trim2 vdd}}
-    {MT1P p 0.3 0.13 43.5 {t1b trim1 vdd}} {MT0P p 0.3 0.13 46.5 {t0b trim0 vdd}}
+    {MS6 p 0.3 0.13 31.5 {outn outp s2}} {MTB4P p 0.6 0.13 34.5 {t4b trim4 vdd}}
+    {MTB3P p 0.6 0.13 37.5 {t3b trim3 vdd}} {MTB2P p 0.6 0.13 40.5 {t2b trim2 vdd}}
+    {MTB1P p 0.6 0.13 43.5 {t1b trim1 vdd}} {MTB0P p 0.6 0.13 46.5 {t0b trim0 vdd}}
+    {MTA4P p 0.6 0.13 58.5 {t4a t4b vdd}} {MTA3P p 0.6 0.13 61.5 {t3a t3b vdd}}
+    {MTA2P p 0.6 0.13 64.5 {t2a t2b vdd}} {MTA1P p 0.6 0.13 67.5 {t1a t1b vdd}}
+    {MTA0P p 0.6 0.13 70.5 {t0a t0b vdd}}
 }
 row 9.0 $row_b
 row 22.0 $row_c
@@ -331,11 +342,16 @@ proc terminals {devices direction skip} {
 # sb and rb moved the trip point by millivolts.
 set upper_tracks {xb 12.3 rb 12.75 sb 13.2 clk 13.65 clkb 14.1 r 14.55 s1 15.0 d1 15.0
                   outp 15.45 outn 15.9 tg 16.35 rdy 16.8 s 17.25 g1 17.7}
-set lower_tracks {xa -12.3 sb -12.75 rb -13.2 clk -13.65 clkb -14.1 s -14.55 s2 -15.0
-                  outn -15.45 outp -15.9 t3b -16.35 t2b -16.8 t1b -17.25 t0b -17.7
+set lower_tracks {xa -12.3 sb -12.75 rb -13.2 clk -13.65 t4a -13.65 clkb -14.1 t3a -14.1
+                  s -14.55 t2a -14.55 s2 -15.0 t1a -15.0 outn -15.45 t0a -15.45 outp -15.9
+                  t3b -16.35 t2b -16.8 t1b -17.25 t0b -17.7
                   trim4 -18.15 trim3 -18.6 trim2 -19.05 trim1 -19.5 trim0 -19.95 t4b -20.4}
 # sb and rb cross right beside the latch, and the outputs a few um further
-# on. The clocks and s cross past the logic, s well clear of clkb.
+# on. The clocks and s cross past the logic, s well clear of clkb. The fn
+# unit drivers sit past the s riser, and their outputs t<k>a take the levels
+# that clk, clkb and s leave free there. Those are over 8 um from the fn bus,
+# beyond Magic's fringe halo, because nearer tracks took 0.07 fF of fringe
+# from fn that fp does not lose.
 set risers {sb 33.0 rb 34.2 outp 38.4 outn 39.6 clk 52.5 clkb 54.0 s 57.0}
 set reach_upper [dict create tg 44.4]
 set reach_lower {}
@@ -353,6 +369,7 @@ foreach bit {4 3 2 1 0} {
     set column [expr {4 - $bit}]
     dict set reach_lower t${bit}b [bit_riser t $bit]
     dict set reach_lower trim$bit [bit_riser trim $bit]
+    dict set reach_lower t${bit}a [bit_riser a $bit]
 }
 channel $upper_tracks [list {*}[terminals $row_b up {vss}] {*}[terminals $row_c down {vdd}]] $reach_upper
 channel $lower_tracks [list {*}[terminals $row_b_lower down {vss}] {*}[terminals $row_c_lower up {vdd}]] $reach_lower
@@ -368,7 +385,10 @@ foreach bit {4 3 2 1 0} {
     set column [expr {4 - $bit}]
     set level [expr {0.3 + 0.41 * $bit}]
     riser [bit_riser t $bit] [list $level [dict get $lower_tracks t${bit}b]]
-    riser [bit_riser trim $bit] [list [expr {-$level}] [dict get $lower_tracks trim$bit]]
+    riser [bit_riser a $bit] [list [expr {-$level}] [dict get $lower_tracks t${bit}a]]
+    set x [bit_riser trim $bit]
+    riser $x [list [dict get $lower_tracks trim$bit]]
+    rect metal4 [expr {$x - 0.1}] [dict get $lower_tracks trim$bit] [expr {$x + 0.1}] -9.8
 }
 
 # Supplies
@@ -376,20 +396,21 @@ foreach bit {4 3 2 1 0} {
 # substrate tie under its vss rail. A Metal2 spine at the left joins the vdd
 # rails, and the substrate ring around the cell joins the vss rails.
 set left -7.6
-set right [expr {[bit_riser trim 0] + 1.0}]
+set right [expr {[bit_riser a 0] + 1.0}]
 set top 24.6
 set bottom -24.6
-foreach sign {1 -1} outer {23.15 23.15} {
+# Rows B' and C' run on past the clock risers to hold the fn unit drivers.
+foreach sign {1 -1} outer {23.15 23.15} row_end {48.3 72.3} {
     set outer [expr {$sign * $outer}]
     rect nwell -4.9 [expr {$sign * 1.55}] [expr {$units_right + 1.5}] [expr {$sign * 6.45}]
-    rect nwell 17.3 [expr {$outer - $sign * 2.05}] 48.3 [expr {$outer + $sign * 0.5}]
+    rect nwell 17.3 [expr {$outer - $sign * 2.05}] $row_end [expr {$outer + $sign * 0.5}]
     ntap -4.6 [expr {$units_right + 1.2}] [expr {$sign * 6.0}]
-    ntap 17.6 48.0 $outer
+    ntap 17.6 [expr {$row_end - 0.3}] $outer
     rect metal1 -5.8 [expr {$sign * 6.0 - 0.15}] -4.6 [expr {$sign * 6.0 + 0.15}]
     rect metal1 -5.8 [expr {$outer - 0.15}] 17.6 [expr {$outer + 0.15}]
     via1 -5.5 [expr {$sign * 6.0}]
     via1 -5.5 $outer
-    ptap 16.8 [expr {$sign * 11.75 - 0.15}] 49.0 [expr {$sign * 11.75 + 0.15}]
+    ptap 16.8 [expr {$sign * 11.75 - 0.15}] [expr {$row_end + 0.7}] [expr {$sign * 11.75 + 0.15}]
     rect metal1 $left [expr {$sign * 11.75 - 0.15}] 16.8 [expr {$sign * 11.75 + 0.15}]
 }
 rect metal2 -5.6 -23.3 -5.4 23.3

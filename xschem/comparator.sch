@@ -249,10 +249,10 @@ N 820 810 820 870 {lab=g1}
 C {devices/lab_pin.sym} 820 840 0 1 {name=l312 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 1020 690 0 1 {name=l89 sig_type=std_logic lab=tg}
 T {Trim bank} 1300 500 0 0 0.4 0.4 {}
-C {lv_pmos.sym} 1400 600 0 0 {name=MT0P w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 1400 600 0 0 {name=MTB0P w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 570 0 1 {name=l90 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 600 0 1 {name=l91 sig_type=std_logic lab=vdd}
-C {lv_nmos.sym} 1400 780 0 0 {name=MT0N w=0.15u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 1400 780 0 0 {name=MTB0N w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 810 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 780 0 1 {name=l93 sig_type=std_logic lab=vss}
 N 1380 600 1340 600 {lab=trim0}
@@ -264,19 +264,33 @@ N 1420 630 1420 690 {lab=t0b}
 N 1420 690 1420 750 {lab=t0b}
 C {devices/lab_pin.sym} 1420 690 0 1 {name=l95 sig_type=std_logic lab=t0b}
 C {lv_pmos.sym} 1400 960 0 0 {name=MUA0[0:0] w=0.25u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 930 0 1 {name=l96 sig_type=std_logic lab=trim0}
+C {devices/lab_pin.sym} 1420 930 0 1 {name=l96 sig_type=std_logic lab=t0a}
 C {devices/lab_pin.sym} 1380 960 0 0 {name=l97 sig_type=std_logic lab=fn}
-C {devices/lab_pin.sym} 1420 990 0 1 {name=l98 sig_type=std_logic lab=trim0}
+C {devices/lab_pin.sym} 1420 990 0 1 {name=l98 sig_type=std_logic lab=t0a}
 C {devices/lab_pin.sym} 1420 960 0 1 {name=l99 sig_type=std_logic lab=vdd}
 C {lv_pmos.sym} 1400 1140 0 0 {name=MUB0[0:0] w=0.25u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1110 0 1 {name=l100 sig_type=std_logic lab=t0b}
 C {devices/lab_pin.sym} 1380 1140 0 0 {name=l101 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 1420 1170 0 1 {name=l102 sig_type=std_logic lab=t0b}
 C {devices/lab_pin.sym} 1420 1140 0 1 {name=l103 sig_type=std_logic lab=vdd}
-C {lv_pmos.sym} 1700 600 0 0 {name=MT1P w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+N 1420 690 1490 690 {lab=t0b}
+N 1530 600 1490 600 {lab=t0b}
+N 1490 600 1490 690 {lab=t0b}
+N 1490 690 1490 780 {lab=t0b}
+N 1490 780 1530 780 {lab=t0b}
+C {lv_pmos.sym} 1550 600 0 0 {name=MTA0P w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1570 570 0 1 {name=l400 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1570 600 0 1 {name=l401 sig_type=std_logic lab=vdd}
+C {lv_nmos.sym} 1550 780 0 0 {name=MTA0N w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1570 810 0 1 {name=l402 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1570 780 0 1 {name=l403 sig_type=std_logic lab=vss}
+N 1570 630 1570 690 {lab=t0a}
+N 1570 690 1570 750 {lab=t0a}
+C {devices/lab_pin.sym} 1570 690 0 1 {name=l404 sig_type=std_logic lab=t0a}
+C {lv_pmos.sym} 1700 600 0 0 {name=MTB1P w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 570 0 1 {name=l104 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1720 600 0 1 {name=l105 sig_type=std_logic lab=vdd}
-C {lv_nmos.sym} 1700 780 0 0 {name=MT1N w=0.15u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 1700 780 0 0 {name=MTB1N w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 810 0 1 {name=l106 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1720 780 0 1 {name=l107 sig_type=std_logic lab=vss}
 N 1680 600 1640 600 {lab=trim1}
@@ -288,19 +302,33 @@ N 1720 630 1720 690 {lab=t1b}
 N 1720 690 1720 750 {lab=t1b}
 C {devices/lab_pin.sym} 1720 690 0 1 {name=l109 sig_type=std_logic lab=t1b}
 C {lv_pmos.sym} 1700 960 0 0 {name=MUA1[1:0] w=0.25u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1720 930 0 1 {name=l110 sig_type=std_logic lab=trim1}
+C {devices/lab_pin.sym} 1720 930 0 1 {name=l110 sig_type=std_logic lab=t1a}
 C {devices/lab_pin.sym} 1680 960 0 0 {name=l111 sig_type=std_logic lab=fn}
-C {devices/lab_pin.sym} 1720 990 0 1 {name=l112 sig_type=std_logic lab=trim1}
+C {devices/lab_pin.sym} 1720 990 0 1 {name=l112 sig_type=std_logic lab=t1a}
 C {devices/lab_pin.sym} 1720 960 0 1 {name=l113 sig_type=std_logic lab=vdd}
 C {lv_pmos.sym} 1700 1140 0 0 {name=MUB1[1:0] w=0.25u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1720 1110 0 1 {name=l114 sig_type=std_logic lab=t1b}
 C {devices/lab_pin.sym} 1680 1140 0 0 {name=l115 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 1720 1170 0 1 {name=l116 sig_type=std_logic lab=t1b}
 C {devices/lab_pin.sym} 1720 1140 0 1 {name=l117 sig_type=std_logic lab=vdd}
-C {lv_pmos.sym} 2000 600 0 0 {name=MT2P w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+N 1720 690 1790 690 {lab=t1b}
+N 1830 600 1790 600 {lab=t1b}
+N 1790 600 1790 690 {lab=t1b}
+N 1790 690 1790 780 {lab=t1b}
+N 1790 780 1830 780 {lab=t1b}
+C {lv_pmos.sym} 1850 600 0 0 {name=MTA1P w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1870 570 0 1 {name=l405 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1870 600 0 1 {name=l406 sig_type=std_logic lab=vdd}
+C {lv_nmos.sym} 1850 780 0 0 {name=MTA1N w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1870 810 0 1 {name=l407 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1870 780 0 1 {name=l408 sig_type=std_logic lab=vss}
+N 1870 630 1870 690 {lab=t1a}
+N 1870 690 1870 750 {lab=t1a}
+C {devices/lab_pin.sym} 1870 690 0 1 {name=l409 sig_type=std_logic lab=t1a}
+C {lv_pmos.sym} 2000 600 0 0 {name=MTB2P w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 570 0 1 {name=l118 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l119 sig_type=std_logic lab=vdd}
-C {lv_nmos.sym} 2000 780 0 0 {name=MT2N w=0.15u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 2000 780 0 0 {name=MTB2N w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 810 0 1 {name=l120 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 780 0 1 {name=l121 sig_type=std_logic lab=vss}
 N 1980 600 1940 600 {lab=trim2}
@@ -312,19 +340,33 @@ N 2020 630 2020 690 {lab=t2b}
 N 2020 690 2020 750 {lab=t2b}
 C {devices/lab_pin.sym} 2020 690 0 1 {name=l123 sig_type=std_logic lab=t2b}
 C {lv_pmos.sym} 2000 960 0 0 {name=MUA2[3:0] w=0.25u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 930 0 1 {name=l124 sig_type=std_logic lab=trim2}
+C {devices/lab_pin.sym} 2020 930 0 1 {name=l124 sig_type=std_logic lab=t2a}
 C {devices/lab_pin.sym} 1980 960 0 0 {name=l125 sig_type=std_logic lab=fn}
-C {devices/lab_pin.sym} 2020 990 0 1 {name=l126 sig_type=std_logic lab=trim2}
+C {devices/lab_pin.sym} 2020 990 0 1 {name=l126 sig_type=std_logic lab=t2a}
 C {devices/lab_pin.sym} 2020 960 0 1 {name=l127 sig_type=std_logic lab=vdd}
 C {lv_pmos.sym} 2000 1140 0 0 {name=MUB2[3:0] w=0.25u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1110 0 1 {name=l128 sig_type=std_logic lab=t2b}
 C {devices/lab_pin.sym} 1980 1140 0 0 {name=l129 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 2020 1170 0 1 {name=l130 sig_type=std_logic lab=t2b}
 C {devices/lab_pin.sym} 2020 1140 0 1 {name=l131 sig_type=std_logic lab=vdd}
-C {lv_pmos.sym} 2300 600 0 0 {name=MT3P w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+N 2020 690 2090 690 {lab=t2b}
+N 2130 600 2090 600 {lab=t2b}
+N 2090 600 2090 690 {lab=t2b}
+N 2090 690 2090 780 {lab=t2b}
+N 2090 780 2130 780 {lab=t2b}
+C {lv_pmos.sym} 2150 600 0 0 {name=MTA2P w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2170 570 0 1 {name=l410 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2170 600 0 1 {name=l411 sig_type=std_logic lab=vdd}
+C {lv_nmos.sym} 2150 780 0 0 {name=MTA2N w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2170 810 0 1 {name=l412 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2170 780 0 1 {name=l413 sig_type=std_logic lab=vss}
+N 2170 630 2170 690 {lab=t2a}
+N 2170 690 2170 750 {lab=t2a}
+C {devices/lab_pin.sym} 2170 690 0 1 {name=l414 sig_type=std_logic lab=t2a}
+C {lv_pmos.sym} 2300 600 0 0 {name=MTB3P w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2320 570 0 1 {name=l132 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2320 600 0 1 {name=l133 sig_type=std_logic lab=vdd}
-C {lv_nmos.sym} 2300 780 0 0 {name=MT3N w=0.15u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 2300 780 0 0 {name=MTB3N w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2320 810 0 1 {name=l134 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2320 780 0 1 {name=l135 sig_type=std_logic lab=vss}
 N 2280 600 2240 600 {lab=trim3}
@@ -336,19 +378,33 @@ N 2320 630 2320 690 {lab=t3b}
 N 2320 690 2320 750 {lab=t3b}
 C {devices/lab_pin.sym} 2320 690 0 1 {name=l137 sig_type=std_logic lab=t3b}
 C {lv_pmos.sym} 2300 960 0 0 {name=MUA3[7:0] w=0.25u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2320 930 0 1 {name=l138 sig_type=std_logic lab=trim3}
+C {devices/lab_pin.sym} 2320 930 0 1 {name=l138 sig_type=std_logic lab=t3a}
 C {devices/lab_pin.sym} 2280 960 0 0 {name=l139 sig_type=std_logic lab=fn}
-C {devices/lab_pin.sym} 2320 990 0 1 {name=l140 sig_type=std_logic lab=trim3}
+C {devices/lab_pin.sym} 2320 990 0 1 {name=l140 sig_type=std_logic lab=t3a}
 C {devices/lab_pin.sym} 2320 960 0 1 {name=l141 sig_type=std_logic lab=vdd}
 C {lv_pmos.sym} 2300 1140 0 0 {name=MUB3[7:0] w=0.25u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2320 1110 0 1 {name=l142 sig_type=std_logic lab=t3b}
 C {devices/lab_pin.sym} 2280 1140 0 0 {name=l143 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 2320 1170 0 1 {name=l144 sig_type=std_logic lab=t3b}
 C {devices/lab_pin.sym} 2320 1140 0 1 {name=l145 sig_type=std_logic lab=vdd}
-C {lv_pmos.sym} 2600 600 0 0 {name=MT4P w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+N 2320 690 2390 690 {lab=t3b}
+N 2430 600 2390 600 {lab=t3b}
+N 2390 600 2390 690 {lab=t3b}
+N 2390 690 2390 780 {lab=t3b}
+N 2390 780 2430 780 {lab=t3b}
+C {lv_pmos.sym} 2450 600 0 0 {name=MTA3P w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2470 570 0 1 {name=l415 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2470 600 0 1 {name=l416 sig_type=std_logic lab=vdd}
+C {lv_nmos.sym} 2450 780 0 0 {name=MTA3N w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2470 810 0 1 {name=l417 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2470 780 0 1 {name=l418 sig_type=std_logic lab=vss}
+N 2470 630 2470 690 {lab=t3a}
+N 2470 690 2470 750 {lab=t3a}
+C {devices/lab_pin.sym} 2470 690 0 1 {name=l419 sig_type=std_logic lab=t3a}
+C {lv_pmos.sym} 2600 600 0 0 {name=MTB4P w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2620 570 0 1 {name=l146 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2620 600 0 1 {name=l147 sig_type=std_logic lab=vdd}
-C {lv_nmos.sym} 2600 780 0 0 {name=MT4N w=0.15u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {lv_nmos.sym} 2600 780 0 0 {name=MTB4N w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2620 810 0 1 {name=l148 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2620 780 0 1 {name=l149 sig_type=std_logic lab=vss}
 N 2580 600 2540 600 {lab=trim4}
@@ -360,15 +416,35 @@ N 2620 630 2620 690 {lab=t4b}
 N 2620 690 2620 750 {lab=t4b}
 C {devices/lab_pin.sym} 2620 690 0 1 {name=l151 sig_type=std_logic lab=t4b}
 C {lv_pmos.sym} 2600 960 0 0 {name=MUA4[15:0] w=0.25u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2620 930 0 1 {name=l152 sig_type=std_logic lab=trim4}
+C {devices/lab_pin.sym} 2620 930 0 1 {name=l152 sig_type=std_logic lab=t4a}
 C {devices/lab_pin.sym} 2580 960 0 0 {name=l153 sig_type=std_logic lab=fn}
-C {devices/lab_pin.sym} 2620 990 0 1 {name=l154 sig_type=std_logic lab=trim4}
+C {devices/lab_pin.sym} 2620 990 0 1 {name=l154 sig_type=std_logic lab=t4a}
 C {devices/lab_pin.sym} 2620 960 0 1 {name=l155 sig_type=std_logic lab=vdd}
 C {lv_pmos.sym} 2600 1140 0 0 {name=MUB4[15:0] w=0.25u l=0.36u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2620 1110 0 1 {name=l156 sig_type=std_logic lab=t4b}
 C {devices/lab_pin.sym} 2580 1140 0 0 {name=l157 sig_type=std_logic lab=fp}
 C {devices/lab_pin.sym} 2620 1170 0 1 {name=l158 sig_type=std_logic lab=t4b}
 C {devices/lab_pin.sym} 2620 1140 0 1 {name=l159 sig_type=std_logic lab=vdd}
+N 2620 690 2690 690 {lab=t4b}
+N 2730 600 2690 600 {lab=t4b}
+N 2690 600 2690 690 {lab=t4b}
+N 2690 690 2690 780 {lab=t4b}
+N 2690 780 2730 780 {lab=t4b}
+C {lv_pmos.sym} 2750 600 0 0 {name=MTA4P w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2770 570 0 1 {name=l420 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2770 600 0 1 {name=l421 sig_type=std_logic lab=vdd}
+C {lv_nmos.sym} 2750 780 0 0 {name=MTA4N w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2770 810 0 1 {name=l422 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2770 780 0 1 {name=l423 sig_type=std_logic lab=vss}
+N 2770 630 2770 690 {lab=t4a}
+N 2770 690 2770 750 {lab=t4a}
+C {devices/lab_pin.sym} 2770 690 0 1 {name=l424 sig_type=std_logic lab=t4a}
+T {Each bit is buffered twice from the comparator's own
+supply, t0b for the fp units and t0a for the fn units,
+so a pin at another level or with noise on it moves
+neither half. Twice the minimum size, because fp and
+fn pull on the unit channels as they rise, and minimum
+drivers let that lower the trim step by a tenth.} 1300 340 0 0 0.2 0.2 {}
 T {0.25u x 0.36u gate capacitors, one instance a unit,
 so each draws its own mismatch. Sized for the drawn
 fp and fn, about 29 fF of wiring each: the step is
