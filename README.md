@@ -160,7 +160,9 @@ signoff/kotsar.toml holds every row of the converter, judged on the
 schematics and the extracted comparator. signoff/comparator.toml is the
 drawn comparator alone: DRC in the kit's deck, LVS, the decision time on
 its extracted netlist, the two IHP rules measured by layout/rules.py and
-the planted layout faults.
+two planted faults. One leaves a trim unit off the fp bus and is caught by
+LVS. The other enters a longer tail in the schematic and the layout script
+alike, so LVS matches and the decision time at slow catches it.
 
 The tests of our own measurement scripts are run by:
 
@@ -206,6 +208,10 @@ ran beside it.
 | system | tt | 23.1 |
 | fault sampler_boot_early | sampler, 3 corners | 73 s for the whole check |
 | comparator.toml | DRC, LVS, decision, rules, 2 faults | under 1 minute of checks |
+
+The comparator's tail-length fault reruns the decision bench at every
+corner and common mode, and with it `signoff run signoff/comparator.toml -j 3`
+took 3.8 minutes on this machine, 170 s of it in the faults.
 
 ## Files
 
