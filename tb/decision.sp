@@ -46,6 +46,8 @@ let level = 0.2 * v(vdd)
 set low = "$&level"
 let level = 0.5 * (v(sp) + v(sn))
 set vcm = "$&level"
+let level = v(vdd)
+echo "vdd $&level" > decision.txt
 
 * decision time, both signs
 tran 0.1n 150n 0 0.1n
@@ -54,20 +56,18 @@ meas tran clock_neg when v(clkb)=$half rise=1
 meas tran out_pos when v(outpa)=$half rise=1
 meas tran out_neg when v(outnb)=$half rise=1
 meas tran charge integ i(vdut) from=15n to=150n
-let time_pos_ns = (out_pos - clock_pos) * 1e9
-let time_neg_ns = (out_neg - clock_neg) * 1e9
-let time_ns = time_pos_ns
-if time_neg_ns > time_pos_ns
-  let time_ns = time_neg_ns
-end
-let energy_fj = -charge * 1e15 * $half * 2
-print time_pos_ns time_neg_ns time_ns energy_fj
+echo "clock_pos $&clock_pos" >> decision.txt
+echo "clock_neg $&clock_neg" >> decision.txt
+echo "out_pos $&out_pos" >> decision.txt
+echo "out_neg $&out_neg" >> decision.txt
+echo "charge $&charge" >> decision.txt
 
 * Trip point at word 16 by bisection on the positive copy, so an offset is
 * never read as a slow decision. Each run stops once the latch has resolved,
-* and a run that ends undecided ends the search without a trip figure.
-set lower = -4m
-set upper = 4m
+* and its final rb - sb goes to decision.txt for tb/decision.py to judge.
+set lower = -0.004
+set upper = 0.004
+echo "range $lower $upper" >> decision.txt
 repeat 9
   let middle = 0.5 * ($lower + $upper)
   set middle = "$&middle"
@@ -81,18 +81,13 @@ repeat 9
   tran 0.1n 150n 0 0.1n
   let last = length(time) - 1
   let swing = v(xpos.rb)[last] - v(xpos.sb)[last]
-  if abs(swing) < $half / 2
-    echo "no decision at $middle V"
-    quit 1
-  end
+  echo "trial $middle $&swing" >> decision.txt
   if swing > 0
     set upper = $middle
   else
     set lower = $middle
   end
 end
-let trip_mv = 500 * ($lower + $upper)
-print trip_mv
 .endc
 
 .end

@@ -222,7 +222,7 @@ took 3.8 minutes on this machine, 170 s of it in the faults.
 | rtl/ | the conversion controller |
 | flow/ | Yosys script that maps the controller to kit cells |
 | layout/ | comparator.tcl for Magic, the rule measurement and the layout snapshot |
-| tb/ | ngspice decks, the trim search and the code measurement |
+| tb/ | ngspice decks, the trim search and the code and decision measurements |
 | tests/ | tests of the measurement scripts, cases/, faults/ |
 | signoff/ | kotsar.toml, comparator.toml, the copied limits, pending |
 | crossings/ | configurations of the crossings, run by `make crossings` |
