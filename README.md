@@ -211,7 +211,7 @@ ran beside it.
 
 The comparator's tail-length fault reruns the decision bench at every
 corner and common mode, and with it `signoff run signoff/comparator.toml -j 3`
-took 3.8 minutes on this machine, 170 s of it in the faults.
+took 4.2 minutes on this machine, 190 s of it in the faults.
 
 ## Files
 
