@@ -160,7 +160,9 @@ signoff/kotsar.toml holds every row of the converter, judged on the
 schematics and the extracted comparator. signoff/comparator.toml is the
 drawn comparator alone: DRC in the kit's deck, LVS, the decision time on
 its extracted netlist, the two IHP rules measured by layout/rules.py and
-the planted layout faults.
+two planted faults. One leaves a trim unit off the fp bus and is caught by
+LVS. The other enters a longer tail in the schematic and the layout script
+alike, so LVS matches and the decision time at slow catches it.
 
 The tests of our own measurement scripts are run by:
 
@@ -207,6 +209,10 @@ ran beside it.
 | fault sampler_boot_early | sampler, 3 corners | 73 s for the whole check |
 | comparator.toml | DRC, LVS, decision, rules, 2 faults | under 1 minute of checks |
 
+The comparator's tail-length fault reruns the decision bench at every
+corner and common mode, and with it `signoff run signoff/comparator.toml -j 3`
+took 4.2 minutes on this machine, 190 s of it in the faults.
+
 ## Files
 
 | Folder | Holds |
@@ -216,7 +222,7 @@ ran beside it.
 | rtl/ | the conversion controller |
 | flow/ | Yosys script that maps the controller to kit cells |
 | layout/ | comparator.tcl for Magic, the rule measurement and the layout snapshot |
-| tb/ | ngspice decks, the trim search and the code measurement |
+| tb/ | ngspice decks, the trim search and the code and decision measurements |
 | tests/ | tests of the measurement scripts, cases/, faults/ |
 | signoff/ | kotsar.toml, comparator.toml, the copied limits, pending |
 | crossings/ | configurations of the crossings, run by `make crossings` |
