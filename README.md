@@ -142,6 +142,63 @@ crossing once the sampler was mended. The droop rows are worst at the fast
 and hot crossing at 1.08 V (0.75 and 2.63 LSB), and the trim step moves
 outside its window at the hot crossings and at slow MOS with fast passives.
 
+## Model
+
+model/kotsar.sv is the converter for chip simulation. It has the macro's
+pins, with vinp, vinn and vref as real ports, and runs rtl/kotsar_ctrl.sv
+inside, so it makes the same sequence as the transistors. Its analog part
+follows the conversion step by step:
+
+- While sample is high each top plate tracks its input through the
+  sampler's on-resistance at that input (a first-order lag). When sample
+  falls the difference of the plates is bent by the sampler's measured
+  polynomial.
+- In every comparison a plate sits at its held value less vref times the
+  capacitance switched so far over the total capacitance of its side, so
+  the gain G = Ctot / (Ctot + Cp) and each unit's mismatch come in through
+  the measured capacitances.
+- The comparator decides on the plates' difference against its trip point,
+  offset + (word - 15.5) x step, both interpolated at the present common
+  mode between their values at 0, 0.25 and 0.5 V, plus a Gaussian draw of
+  its noise estimate ($dist_normal, seeded).
+- While held, each plate moves with the off switch's leakage at its own and
+  its input's voltage, and follows the input through the switch's
+  drain-source capacitance.
+
+Every parameter is read from one file, written by the block runs of
+tb/model_params.py at the same corner and mismatch sample (`signoff` passes
+the corner's models and netlists). The parameter sets of the three corners
+without mismatch are generated into model/params_tt.txt, params_slow.txt and
+params_fast.txt by `make model-params`, so the model runs without ngspice:
+
+```
+make model-tone                      # tone at every corner from model/params_*.txt
+python3 tb/model.py --params model/params_tt.txt --workdir build/model/tt
+```
+
+| Plusarg | Meaning |
+|---|---|
+| +kotsar_params=FILE | parameter file (required) |
+| +kotsar_seed=N | seed of the comparator noise, 1 by default |
+| +kotsar_source_ohm=R | source resistance of the driver, added to the switch's, 0 by default |
+
+The production trim is the task in model/kotsar_trim.sv, included into the
+tester's module. It shorts the inputs at vref/2 and makes one conversion for
+each trim bit from the MSB down, changing the word just after valid so the
+whole conversion sees it. A code of 512 or more means the trip point is still
+below zero, so the bit is kept. The model bench (tb/model.py) runs the task,
+then converts a tone at -0.5 dBFS of the converter's own range (G x vref) at
+bin 509 of 1024 (124.3 kHz), coherent and without a window, and tb/spectrum.py
+gives SNDR, SFDR and ENOB.
+
+The transfer, sine and trimmed benches (tb/converter.py) each run their deck
+on transistors and the model on the pin voltages of that run, and pair the
+codes by sampling instant. The trimmed bench takes its word from the task on
+the model and prints one input-pair finger's mismatch draw from the block
+run and from the converter deck. ngspice draws mismatch instance by instance
+in netlist order, so the comparator is the first instance in both, and the
+bench fails if the two draws differ.
+
 ## Sign-off
 
 signoff is the sign-off tool of this project and must be installed to run the
