@@ -425,3 +425,39 @@ The system bench ran twice
   A .meas line beside a control-section run makes batch ngspice run the
   transient a second time, which doubled the bench's time. The system deck
   now runs its analysis and its measurements in the control section alone.
+
+Model parameters
+----------------
+
+Bit weights from transient steps
+  The first block run stepped each bit's driver in hold and read the top
+  plate's step, which took 24 s of the minute that a model run may spend. An
+  AC current into each bit's bottom plate, with the top plate held by a
+  source, gives the bit's capacitance from a few operating points, and bit 0
+  reads exactly its device value. The two agree within 0.1% (bit 7 on the P
+  side 809.5 fF stepped, 808.6 fF by AC at tt, sample 1), and the difference
+  comes from the plate's own capacitance, which changes as the stepped plate
+  walks down from 1 V.
+
+Top plates follow each other
+  With the clock low the comparator's input pair couples the two held plates
+  by 7.5 fF at tt, so a step on one plate moves the other by 0.23% in the same
+  direction (0.21% at slow, 0.26% at fast). A model that moves one plate alone
+  would make the full scale about 1.2 LSB too large. The parasitic cp in the
+  parameter file carries that share, so the model's differential step is the
+  measured one, and the file's header gives the physical cp beside it (tt,
+  slow and fast, samples 1 and 2).
+
+Operating points of the held-plate deck
+  Each of its 13 AC runs and its DC sweep needs an operating point. At fast
+  gmin stepping failed and source stepping took about 3 s each, so the deck
+  took 40 s (fast, sample 2). With the clock low the SR latch holds either
+  state and the input pair's tail floats. Sources now hold the latch outputs
+  and the tail gets a start value at the common mode, and the deck takes
+  3 s at fast and 5 s at tt and slow.
+
+Looser time-step tolerance moved a bend point
+  trtol 15 saved a fifth of the core transient, but at slow (sample 1) the
+  sampled point at zero input moved by 0.058 LSB and the bend residual read
+  0.058 LSB against 0.005 LSB with the default. The transient keeps the
+  default trtol.

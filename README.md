@@ -216,7 +216,7 @@ ran beside it.
 | rtl/ | the conversion controller |
 | flow/ | Yosys script that maps the controller to kit cells |
 | layout/ | comparator.tcl for Magic, the rule measurement and the layout snapshot |
-| tb/ | ngspice decks, the trim search and the code measurement |
+| tb/ | ngspice decks, the trim search, the code measurement and the block runs of the model parameters |
 | tests/ | tests of the measurement scripts, cases/, faults/ |
 | signoff/ | kotsar.toml, comparator.toml, the copied limits, pending |
 | crossings/ | configurations of the crossings, run by `make crossings` |
