@@ -279,7 +279,8 @@ took 4.2 minutes on this machine, 190 s of it in the faults.
 | rtl/ | the conversion controller |
 | flow/ | Yosys script that maps the controller to kit cells |
 | layout/ | comparator.tcl for Magic, the rule measurement and the layout snapshot |
-| tb/ | ngspice decks, the trim search and the code and decision measurements |
+| tb/ | ngspice decks, the trim search, the block runs of the model parameters, the model benches and the code, decision and spectrum measurements |
+| model/ | the real-number model, its testbench, the trim task and the generated parameter sets |
 | tests/ | tests of the measurement scripts, cases/, faults/ |
 | signoff/ | kotsar.toml, comparator.toml, the copied limits, pending |
 | crossings/ | configurations of the crossings, run by `make crossings` |
