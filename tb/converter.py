@@ -13,7 +13,8 @@ ROOT = TB.parent
 sys.path.insert(0, str(TB))
 import codes  # noqa: E402
 import model  # noqa: E402
-import trim  # noqa: E402
+import model_params  # noqa: E402
+from trim_search import SearchError  # noqa: E402
 
 DECKS = {"transfer": TB / "transfer.sp", "sine": TB / "sine.sp", "trimmed": TB / "trimmed.sp"}
 MID_WORD = 16
@@ -26,22 +27,6 @@ STIMULUS_S = 20e-9
 
 class RunError(Exception):
     pass
-
-
-def input_finger(netlist):
-    """Name of the comparator's first input-pair device on inp, as netlisted."""
-    inside = False
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == "comparator"
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and len(words) > 5 and words[0][0] in "xX" and words[2] == "inp" and words[5] == "sg13_lv_pmos":
-            return words[0].lower()
-    raise RunError(f"{netlist} has no comparator input device on inp")
 
 
 def transistor_deck(kind, paths, word, finger):
@@ -81,7 +66,7 @@ def shown_delvto(log):
 def run_deck(kind, paths, workdir, word, finger):
     deck = workdir / f"{kind}.sp"
     deck.write_text(transistor_deck(kind, paths, word, finger))
-    (workdir / ".spiceinit").write_text(trim.SPICEINIT.format(osdi=paths["osdi"]))
+    (workdir / ".spiceinit").write_text(model_params.SPICEINIT.format(osdi=paths["osdi"]))
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (workdir / f"{kind}.log").write_text(log)
@@ -129,7 +114,7 @@ def main(argv=None):
     if args.kind == "sine" and not args.frequency:
         parser.error("a sine fit needs --frequency")
 
-    paths, workdir, vdd = trim.environment()
+    paths, workdir, vdd, _ = model_params.environment()
     workdir.mkdir(parents=True, exist_ok=True)
     figures = {}
     try:
@@ -146,7 +131,7 @@ def main(argv=None):
             figures["model_code"] = printed["trim_code"]
 
         # transistors
-        finger = input_finger(paths["netlist"]) if args.kind == "trimmed" else None
+        finger = model_params.finger(paths["netlist"]) if args.kind == "trimmed" else None
         log = run_deck(args.kind, paths, workdir, word, finger)
         table = codes.read_table(workdir / "codes.txt")
         found = codes.conversions(table, vdd)
@@ -168,7 +153,7 @@ def main(argv=None):
             print(f"* sampled at {taken * 1e6:.4f} us: transistors {code}, model {other}")
         if args.kind != "trimmed":
             figures["model_difference_lsb"] = worst
-    except (RunError, model.ModelError, codes.BadRun) as error:
+    except (RunError, model.ModelError, codes.BadRun, model_params.BlockRunError, SearchError) as error:
         print(f"{args.kind}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

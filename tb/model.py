@@ -11,7 +11,9 @@ from pathlib import Path
 TB = Path(__file__).resolve().parent
 ROOT = TB.parent
 sys.path.insert(0, str(TB))
+import model_params  # noqa: E402
 import spectrum  # noqa: E402
+from trim_search import SearchError  # noqa: E402
 
 SOURCES = [ROOT / "rtl/kotsar_ctrl.sv", ROOT / "model/kotsar.sv", ROOT / "model/model_bench.sv"]
 BITS = 9
@@ -25,31 +27,6 @@ BACKOFF_DB = 0.5
 
 class ModelError(Exception):
     pass
-
-
-def read_params(path):
-    """name -> value from a parameter file; a line that is not 'name number' fails."""
-    params = {}
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise ModelError(f"cannot read {path}: {error}") from None
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        try:
-            name, value = words
-            params[name] = float(value)
-        except ValueError:
-            raise ModelError(f"{path}:{number}: {line!r} is not 'name number'") from None
-    return params
-
-
-def write_params(params, path, comments=()):
-    lines = [f"# {comment}" for comment in comments]
-    lines += [f"{name} {value:.9g}" for name, value in params.items()]
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def gain(params, side):
@@ -132,16 +109,12 @@ def tone(vvp, workdir, params_path, params, vref, seed):
 
 
 def block_runs(workdir):
-    """Every model parameter from the block runs of this corner and sample."""
-    import model_params
-    import trim
-
-    paths, _, vdd = trim.environment()
-    vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
-    params = model_params.measure_all(paths, workdir, vdd, vref)
+    """Every model parameter from the block runs of this corner and sample, and its file."""
+    paths, _, vdd, vref = model_params.environment()
+    values = model_params.measure_all(paths, Path(workdir) / "blocks", vdd, vref)
     path = Path(workdir) / "params.txt"
-    write_params(params, path, [f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED', '?')}"])
-    return params, path, vref
+    path.write_text(model_params.format_params(values, model_params.header(values, vdd, vref)))
+    return values, path, vref
 
 
 def noise_seed():
@@ -167,13 +140,13 @@ def main(argv=None):
     try:
         if args.params:
             params_path = Path(args.params).resolve()
-            params = read_params(params_path)
+            params = model_params.read_params(params_path)
             vref = float(os.environ.get("SIGNOFF_VREF", "1.0"))
         else:
             params, params_path, vref = block_runs(workdir)
         vvp = compile_model(workdir)
         figures = tone(vvp, workdir, params_path, params, vref, noise_seed())
-    except ModelError as error:
+    except (ModelError, model_params.BlockRunError, SearchError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     figures["noise_estimate_uv_rms"] = params["noise_uv_rms"]

@@ -43,20 +43,9 @@ def test_gain_without_parameters_fails():
         model.gain(params, "n")
 
 
-def test_params_round_trip_and_bad_lines(tmp_path):
-    path = tmp_path / "params.txt"
-    model.write_params({"cds_ff": 1.25, "ron_3": 310.0}, path, ["tt"])
-    assert model.read_params(path) == {"cds_ff": 1.25, "ron_3": 310.0}
-    path.write_text("cds_ff 1.25\nron_3 three\n")
-    with pytest.raises(model.ModelError):
-        model.read_params(path)
-    with pytest.raises(model.ModelError):
-        model.read_params(tmp_path / "absent.txt")
-
-
 def run_tone(tmp_path, params):
     path = tmp_path / "params.txt"
-    model.write_params(params, path)
+    path.write_text("".join(f"{name} {value:.9g}\n" for name, value in params.items()))
     vvp = model.compile_model(tmp_path)
     return model.tone(vvp, tmp_path, path, params, 1.0, 1)
 
@@ -102,15 +91,7 @@ def test_pairing_without_a_match_fails():
         converter.paired_difference([], [])
 
 
-def test_input_finger_and_shown_delvto(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt other a b\nX1 tail inp fp vdd sg13_lv_pmos w=1u\n.ends\n"
-                       ".subckt comparator inp inn clk\nX0 trim4 fn trim4 vdd sg13_lv_pmos w=1u\n"
-                       "X6 tail inp fp vdd sg13_lv_pmos w=2.25u\n.ends\n")
-    assert converter.input_finger(netlist) == "x6"
-    netlist.write_text(".subckt comparator inp inn clk\nX0 trim4 fn trim4 vdd sg13_lv_pmos w=1u\n.ends\n")
-    with pytest.raises(converter.RunError):
-        converter.input_finger(netlist)
+def test_shown_delvto():
     assert converter.shown_delvto("Model ...\n  delvto   -0.00176\n") == pytest.approx(-1.76)
     with pytest.raises(converter.RunError):
         converter.shown_delvto("no such device\n")
