@@ -9,8 +9,10 @@
 // mode plus a Gaussian noise draw. While held, each plate drifts with the off
 // switch's leakage and follows the moving input through its drain-source
 // capacitance. Every number comes from a parameter file written by the block
-// runs (+kotsar_params=FILE); +kotsar_seed=N seeds the noise and
-// +kotsar_source_ohm=R adds the driver's source resistance to the switch.
+// runs (+kotsar_params=FILE). +kotsar_seed=N seeds the noise,
+// +kotsar_source_ohm=R adds the driver's source resistance to the switch and
+// +kotsar_sample_delay_ns=T delays the opening by the clock-to-sample delay
+// of the controller that drives the macro.
 `timescale 1ns / 1ps
 
 module kotsar (
@@ -52,7 +54,9 @@ module kotsar (
   real offset_mv[3];
   real step_mv[3];
   real noise_uv;
+  real aperture_ns;
   real source_ohm;
+  real sample_delay_ns;
   int  seed;
 
   real ctop_p, ctop_n;
@@ -99,6 +103,7 @@ module kotsar (
     else if (name == "step_mv_cm250") step_mv[1] = value;
     else if (name == "step_mv_cm500") step_mv[2] = value;
     else if (name == "noise_uv_rms") noise_uv = value;
+    else if (name == "aperture_ns") aperture_ns = value;
   endfunction
 
   // Every parameter the model uses must be in the file, so a short file stops
@@ -111,11 +116,13 @@ module kotsar (
     if (!$value$plusargs("kotsar_params=%s", path)) $fatal(1, "kotsar: no +kotsar_params=FILE");
     if (!$value$plusargs("kotsar_seed=%d", seed)) seed = 1;
     if (!$value$plusargs("kotsar_source_ohm=%f", source_ohm)) source_ohm = 0.0;
+    if (!$value$plusargs("kotsar_sample_delay_ns=%f", sample_delay_ns)) sample_delay_ns = 0.0;
     for (int k = 0; k < Bits; k++) begin
       c_p[k] = -1.0;
       c_n[k] = -1.0;
     end
     c_dummy_p = -1.0; c_dummy_n = -1.0; cp_p = -1.0; cp_n = -1.0; cds = -1.0; noise_uv = -1.0;
+    aperture_ns = 1e9;
     foreach (ron[k]) ron[k] = -1.0;
     foreach (bend[k]) bend[k] = 1e9;
     foreach (offset_mv[k]) offset_mv[k] = 1e9;
@@ -143,6 +150,9 @@ module kotsar (
     foreach (offset_mv[k]) if (offset_mv[k] == 1e9 || step_mv[k] <= 0.0)
       $fatal(1, "kotsar: %s lacks the comparator at common mode %0d", path, k);
     if (noise_uv < 0.0) $fatal(1, "kotsar: %s has no noise figure", path);
+    if (aperture_ns == 1e9) $fatal(1, "kotsar: %s has no aperture delay", path);
+    if (aperture_ns + sample_delay_ns < -5.0 || aperture_ns + sample_delay_ns > 50.0)
+      $fatal(1, "kotsar: an aperture of %f ns is outside -5 to 50 ns", aperture_ns + sample_delay_ns);
 
     ctop_p = c_dummy_p + cp_p;
     ctop_n = c_dummy_n + cp_n;
@@ -200,6 +210,7 @@ module kotsar (
   // held_p and held_n are the plates with every bottom plate at vref. The DAC
   // term is added where a plate is read, so it follows dp and dn at once.
   real held_p = 0.5, held_n = 0.5;
+  bit  tracking = 1'b0;
   real last_vinp, last_vinn;
 
   // switched part of each plate, in volts below the held value
@@ -243,7 +254,7 @@ module kotsar (
     real seconds, tau_p, tau_n;
     seconds = ($realtime - last_ns) * 1e-9;
     if (seconds > 0.0) begin
-      if (sample) begin
+      if (tracking) begin
         tau_p = (source_ohm + on_resistance(vinp)) * ctop_p;
         tau_n = (source_ohm + on_resistance(vinn)) * ctop_n;
         held_p = tracked(held_p, last_vinp, vinp, tau_p, seconds);
@@ -268,12 +279,23 @@ module kotsar (
     end
   end
 
-  // sampling edge
-  // The measured bend is the sampled difference against the input
-  // difference, so its error is shared equally by both plates.
+  // sampling edges
+  // The switch opens aperture_ns after the sample pin falls, plus the delay
+  // from the clock edge to that pin that a bench may give. The measured bend
+  // is the sampled difference against the input difference, so its error is
+  // shared equally by both plates.
+  always @(posedge sample) begin
+    advance();
+    tracking = 1'b1;
+  end
+
+  // An opening that the block runs place before the pin's edge is taken at
+  // the edge, because the model cannot look back.
   always @(negedge sample) begin : hold
     real difference, error;
+    if (aperture_ns + sample_delay_ns > 0.0) #(aperture_ns + sample_delay_ns);
     advance();
+    tracking = 1'b0;
     difference = held_p - held_n;
     error = bent(difference) - difference;
     held_p += error / 2;

@@ -55,10 +55,15 @@ module model_bench;
     if (points_ns.size() < 2) $fatal(1, "model_bench: %s holds fewer than two points", path);
   endtask
 
-  int cursor = 0;
+  // A file is followed every nanosecond, since its pin voltages are read at
+  // the sampling edge. The tone is computed every 10 ns to keep a long record
+  // quick, which shifts each sampling instant by the same amount.
+  int  cursor = 0;
+  real drive_ns = 10.0;
 
-  always #10 begin : drive
+  always begin : drive
     real now, fraction;
+    #(drive_ns);
     now = $realtime;
     if (mode == ModeTone) begin
       vinp = vref / 2 + amplitude / 2 * $sin(2.0 * 3.14159265358979 * frequency * (now - tone_start) * 1e-9);
@@ -114,6 +119,7 @@ module model_bench;
 
     if ($value$plusargs("stimulus=%s", path)) begin
       read_stimulus(path);
+      drive_ns = 1.0;
       mode = ModeFile;
     end else if ($value$plusargs("tone_amplitude=%f", amplitude)) begin
       if (!$value$plusargs("tone_frequency=%f", frequency)) $fatal(1, "model_bench: no +tone_frequency=HZ");

@@ -90,6 +90,17 @@ def stimulus(table, path):
     Path(path).write_text("".join(f"{time[i] * 1e9:.4f} {vinp[i]:.9f} {vinn[i]:.9f}\n" for i in kept))
 
 
+def sample_delay(found, period=250e-9, first_edge=125e-9):
+    """Mean delay from the bench's rising clock edge to the sample pin's fall, in s."""
+    if not found:
+        raise RunError("no conversion to take the sampling delay from")
+    delays = [taken - (first_edge + round((taken - first_edge) / period) * period) for taken, _, _ in found]
+    if not all(0 <= delay < 20e-9 for delay in delays):
+        raise RunError(f"the sample pin fell {min(delays) * 1e9:.2f} to {max(delays) * 1e9:.2f} ns "
+                       "after the clock edge, outside 0 to 20 ns")
+    return sum(delays) / len(delays)
+
+
 def paired_difference(transistor, modelled):
     """Largest code difference over conversions sampled at the same moment."""
     if not transistor:
@@ -146,8 +157,14 @@ def main(argv=None):
 
         # model at the same pin voltages
         stimulus(table, workdir / "stimulus.txt")
+        # The bench's controller runs through d_cosim and its bridges, so its
+        # sample pin falls some nanoseconds after the clock edge, where the
+        # model's RTL has none.
+        delay = sample_delay(found)
+        figures["sample_delay_ns"] = delay * 1e9
         _, modelled = model.run_model(vvp, params_path, workdir / "model_codes.txt", len(found) + 1, seed,
-                                      f"+stimulus={workdir / 'stimulus.txt'}", f"+trim={word}")
+                                      f"+stimulus={workdir / 'stimulus.txt'}", f"+trim={word}",
+                                      f"+kotsar_sample_delay_ns={delay * 1e9:.4f}")
         worst, pairs = paired_difference(found, modelled)
         for taken, code, other in pairs:
             print(f"* sampled at {taken * 1e6:.4f} us: transistors {code}, model {other}")

@@ -34,7 +34,11 @@ RON_AT = 60e-9
 BEND_AT = 80e-9
 OPEN_AT = 200e-9
 READ_AFTER_OPEN = 60e-9
-STOP = FIRST_CYCLE + LEVELS * CYCLE
+# Two more cycles ramp the input difference through zero at the opening, up
+# and then down, for the aperture delay.
+RAMP_SLOPE = 0.5e6
+RAMPS = (1, -1)
+STOP = FIRST_CYCLE + (LEVELS + len(RAMPS)) * CYCLE
 
 BEND_FIRST = -0.94
 BEND_STEP = 0.188
@@ -53,7 +57,8 @@ PARAMETER_NAMES = (
     + [f"leak_{top}_{level}" for top in range(LEVELS) for level in range(LEVELS)]
     + ["cds_ff"]
     + [f"{kind}_mv_cm{cm}" for cm in (0, 250, 500) for kind in ("offset", "step")]
-    + ["noise_uv_rms", "noise_integration_ns", "noise_density_nv", "finger_delvto_mv"])
+    + ["noise_uv_rms", "noise_integration_ns", "noise_density_nv", "finger_delvto_mv"]
+    + ["aperture_ns"])
 
 
 class BlockRunError(RuntimeError):
@@ -442,11 +447,11 @@ def low_bits():
 
 def transient_sources(vdd):
     sample = [(0, 0)]
-    for level in range(LEVELS):
+    for level in range(LEVELS + len(RAMPS)):
         start = FIRST_CYCLE + level * CYCLE
         sample += [(start, 0), (start + EDGE, vdd), (start + OPEN_AT, vdd),
                    (start + OPEN_AT + EDGE, 0)]
-    lines = ["* eleven short tracking phases", f"vsample sample 0 {pwl(sample)}", ""]
+    lines = ["* eleven short tracking phases and two ramps", f"vsample sample 0 {pwl(sample)}", ""]
 
     # In each cycle both inputs go to level/10 V as tracking starts and step by
     # 10 mV for the on-resistance, then move to the bend input before opening.
@@ -460,6 +465,12 @@ def transient_sources(vdd):
             points += [(start + LEVEL_AT, points[-1][1]), (start + LEVEL_AT + 10e-9, tracking),
                        (start + RON_AT, tracking), (start + RON_AT + 1e-9, tracking + RON_STEP),
                        (start + BEND_AT, tracking + RON_STEP), (start + BEND_AT + 10e-9, bend)]
+        for index, direction in enumerate(RAMPS):
+            start = FIRST_CYCLE + (LEVELS + index) * CYCLE
+            opening = start + OPEN_AT + EDGE / 2
+            ramp = [start + LEVEL_AT + 10e-9, start + OPEN_AT + READ_AFTER_OPEN + 20e-9]
+            points += [(start + LEVEL_AT, points[-1][1])]
+            points += [(moment, CM + sign * direction * RAMP_SLOPE * (moment - opening) / 2) for moment in ramp]
         lines.append(f"vsource_{side} src{side} 0 {pwl(points)}")
     return "\n".join(lines)
 
@@ -540,12 +551,35 @@ def core_transient(paths, workdir, vdd, vref, device):
         resistance.append(sum(sides) / 2)
 
     openings = falling(t, sample, vdd / 2)
-    if len(openings) != LEVELS:
-        raise BlockRunError(f"sample fell {len(openings)} times, not {LEVELS}")
-    reads = openings + READ_AFTER_OPEN
+    if len(openings) != LEVELS + len(RAMPS):
+        raise BlockRunError(f"sample fell {len(openings)} times, not {LEVELS + len(RAMPS)}")
+    reads = openings[:LEVELS] + READ_AFTER_OPEN
     x = [at(source_p, m) - at(source_n, m) for m in reads]
     y = [at(top_p, m) - at(top_n, m) for m in reads]
-    return {"ron": resistance, "bend": fit_bend(x, y), "delvto": shown_delvto(lines)}
+    bend = fit_bend(x, y)
+
+    # ramps, against the moment the sample pin crosses mid-rail
+    held, crossing, slope = [], [], []
+    for index in range(len(RAMPS)):
+        pin = FIRST_CYCLE + (LEVELS + index) * CYCLE + OPEN_AT + EDGE / 2
+        held.append(at(top_p, pin + READ_AFTER_OPEN) - at(top_n, pin + READ_AFTER_OPEN))
+        crossing.append(at(vin_p, pin) - at(vin_n, pin))
+        slope.append((at(vin_p, pin + 5e-9) - at(vin_n, pin + 5e-9)
+                      - at(vin_p, pin - 5e-9) + at(vin_n, pin - 5e-9)) / 10e-9)
+    return {"ron": resistance, "bend": bend, "delvto": shown_delvto(lines),
+            "held_after": aperture(held, crossing, slope, bend[0][1])}
+
+
+def aperture(held, crossing, slope, gain):
+    """Time after the sample pin's edge at which the held difference equals the pin's.
+
+    held, crossing and slope are the held difference, the pins' difference at
+    the edge and its slope, for two ramps of opposite sign. Their difference
+    removes the bend's constant term.
+    """
+    if len(held) != 2 or slope[0] == slope[1] or gain == 0:
+        raise BlockRunError("the aperture needs two ramps of different slope and a gain")
+    return ((held[0] - held[1]) / gain - (crossing[0] - crossing[1])) / (slope[0] - slope[1])
 
 
 def core_probe(paths, workdir, vdd, vref, device):
@@ -669,6 +703,11 @@ def measure_all(paths, workdir, vdd, vref):
     params["noise_density_nv"] = density * 1e9
     params["finger_delvto_mv"] = noise["delvto"] * 1e3
 
+    # The model tracks through ron * ctop itself, so that lag is added back to
+    # the delay at which the held value matched the pins.
+    lag = transient["ron"][LEVELS // 2] * probe["ctop_p"]
+    params["aperture_ns"] = (transient["held_after"] + lag) * 1e9
+
     ron = [params[f"ron_{level}"] for level in range(LEVELS)]
     leak = list(probe["leak"].values())
     figures.update({
@@ -705,6 +744,8 @@ NOTES = {
                     "input-referred density by sinc^2(pi f T_int) from 100 Hz to 10 GHz (a "
                     "bandwidth of 1 / (2 T_int)) and read the density at 1 / (2 T_int).",
     "finger_delvto_mv": "delvto of the comparator's first input-pair device, mV",
+    "aperture_ns": "delay from the sample pin crossing mid-rail to the opening of the switch, "
+                   "ns, from two input ramps, with the lag of ron * ctop at 0.5 V added back",
 }
 
 

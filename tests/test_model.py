@@ -21,7 +21,7 @@ def ideal_params(**changes):
     params |= {f"ron_{index}": 300.0 for index in range(11)}
     params |= {"bend_0": 0.0, "bend_1": 1.0, "bend_2": 0.0, "bend_3": 0.0}
     params |= {f"leak_{top}_{level}": 0.0 for top in range(11) for level in range(11)}
-    params |= {"cds_ff": 0.0, "noise_uv_rms": 0.0}
+    params |= {"cds_ff": 0.0, "noise_uv_rms": 0.0, "aperture_ns": 2.0}
     for mode in ("cm0", "cm250", "cm500"):
         params[f"offset_mv_{mode}"] = 0.0
         params[f"step_mv_{mode}"] = 0.9
@@ -95,3 +95,12 @@ def test_shown_delvto():
     assert converter.shown_delvto("Model ...\n  delvto   -0.00176\n") == pytest.approx(-1.76)
     with pytest.raises(converter.RunError):
         converter.shown_delvto("no such device\n")
+
+
+def test_sample_delay_from_the_clock_edge():
+    found = [(6.127e-6, 0.0, 45), (10.1272e-6, 0.0, 950)]
+    assert converter.sample_delay(found) == pytest.approx(2.1e-9, rel=1e-6)
+    with pytest.raises(converter.RunError):
+        converter.sample_delay([(6.100e-6, 0.0, 45)])
+    with pytest.raises(converter.RunError):
+        converter.sample_delay([])

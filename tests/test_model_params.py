@@ -284,6 +284,38 @@ def test_levels_in_the_sources():
         assert present(mp.CM - mp.bend_input(level) / 2)
 
 
+def test_ramps_cross_the_common_mode_at_the_opening():
+    line = next(line for line in mp.transient_sources(1.2).split("\n") if line.startswith("vsource_p"))
+    times, values = pwl_points(line)
+    for index, direction in enumerate(mp.RAMPS):
+        opening = mp.FIRST_CYCLE + (mp.LEVELS + index) * mp.CYCLE + mp.OPEN_AT + mp.EDGE / 2
+        level = np.interp(opening, times, values)
+        assert level == pytest.approx(mp.CM, abs=1e-9)
+        later = np.interp(opening + 10e-9, times, values)
+        assert (later - level) * direction == pytest.approx(mp.RAMP_SLOPE * 10e-9 / 2, rel=1e-6)
+
+
+def ramp_case(delay, gain=1.0015, constant=0.8e-3, slopes=(0.5e6, -0.5e6), crossing=(0.2e-3, -0.1e-3)):
+    held = [constant + gain * (c + s * delay) for c, s in zip(crossing, slopes)]
+    return held, list(crossing), list(slopes), gain
+
+
+def test_aperture_known_answer():
+    assert mp.aperture(*ramp_case(2.5e-9)) == pytest.approx(2.5e-9, rel=1e-9)
+    assert mp.aperture(*ramp_case(-1.0e-9)) == pytest.approx(-1.0e-9, rel=1e-9)
+    # the order of the two ramps does not matter
+    held, crossing, slope, gain = ramp_case(2.5e-9)
+    assert mp.aperture(held[::-1], crossing[::-1], slope[::-1], gain) == pytest.approx(2.5e-9, rel=1e-9)
+
+
+def test_aperture_without_two_slopes_fails():
+    held, crossing, _, gain = ramp_case(2.5e-9)
+    with pytest.raises(mp.BlockRunError):
+        mp.aperture(held, crossing, [0.5e6, 0.5e6], gain)
+    with pytest.raises(mp.BlockRunError):
+        mp.aperture(held[:1], crossing[:1], [0.5e6], gain)
+
+
 # parameter file
 
 def every_parameter():
@@ -303,7 +335,7 @@ def test_file_round_trip(tmp_path):
 
 
 def test_file_names():
-    assert len(mp.PARAMETER_NAMES) == 18 + 4 + 11 + 5 + 121 + 1 + 6 + 4
+    assert len(mp.PARAMETER_NAMES) == 18 + 4 + 11 + 5 + 121 + 1 + 6 + 4 + 1
     for name in ["c_p_8_ff", "c_n_0_ff", "cp_n_ff", "ron_10", "bend_3", "leak_10_0",
                  "offset_mv_cm250", "step_mv_cm0", "noise_density_nv", "finger_delvto_mv"]:
         assert name in mp.PARAMETER_NAMES
