@@ -38,18 +38,11 @@ xd0 d0 b0 vref vdd 0 cdac_driver
 
 .control
 set num_threads=1
-save v(top) v(d8) v(b8) v(vdd)
+set wr_vecnames
+set wr_singlescale
+set numdgt=15
+save v(top) v(d8) v(vdd)
 tran 0.1n 600n
-let lsb = 2 / 1024
-let half = v(vdd)[0] / 2
-meas tran tdrive when v(d8)=$&half rise=1
-meas tran vstart find v(top) at=90n
-meas tran vfinal find v(top) at=590n
-let band = vfinal + 0.1 * lsb
-meas tran tsettle when v(top)=$&band cross=last
-let settle = (tsettle - tdrive) * 1e9
-let step = vstart - vfinal
-echo "settle_ns = $&settle"
-echo "step_v = $&step"
+wrdata dac_settle.txt v(top) v(d8) v(vdd)
 .endc
 .end

@@ -1,0 +1,276 @@
+#!/usr/bin/env python3
+"""Figures of the sampler bench, from the waveforms that tb/sampler.sp writes."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from codes import BadRun, crossings, read_table
+
+LSB = 2 / 1024
+RSOURCE = 1e3
+BEND_INPUTS = 11
+BITS = 10
+CASES = 4
+TIMING = ("t_step", "t_swing", "t_bit", "d_first", "d_step")
+
+# drain, gate, source and bulk of each sampler device, as nodes of one side
+DEVICES = {
+    "MS": ("top", "gate", "vin", "vss"),
+    "MP": ("top", "sample_b", "vin", "vdd"),
+    "MI": ("vin", "sample_e", "boot_n", "vss"),
+    "MJ": ("boot_n", "sample_d", "vin", "vdd"),
+    "CB": ("boot_p", "boot_n", "boot_n", "boot_n"),
+    "MC": ("boot_p", "gate", "vdd", "boot_p"),
+    "MB": ("boot_n", "sample_d", "vss", "vss"),
+    "MT": ("gate", "boot_g", "boot_p", "boot_p"),
+    "MK": ("boot_g", "gate", "boot_p", "boot_p"),
+    "MN1": ("boot_g", "sample", "boot_n", "vss"),
+    "MN2": ("boot_g", "gate", "boot_n", "vss"),
+    "MR": ("gate", "vdd", "gate_mid", "vss"),
+    "MD": ("gate_mid", "sample_b", "vss", "vss"),
+    "MM": ("gate_mid", "sample_b", "vdd", "vdd"),
+    "MIP": ("sample_b", "sample", "vdd", "vdd"),
+    "MIN": ("sample_b", "sample", "vss", "vss"),
+    "MIP2": ("sample_d", "sample", "vdd", "vdd"),
+    "MIN2": ("sample_d", "sample", "vss", "vss"),
+    "CS": ("sample_d", "vss", "vss", "vss"),
+    "MEP": ("sample_e", "sample_d", "vdd", "vdd"),
+    "MEN": ("sample_e", "sample_d", "vss", "vss"),
+    "CQ": ("sample", "vss", "vss", "vss"),
+}
+
+
+def read_timing(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BadRun(f"cannot read {path}: {error}") from None
+    timing = {}
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        try:
+            name, value = words
+            timing[name] = float(value)
+        except ValueError:
+            raise BadRun(f"{path} has a garbled line: {line!r}") from None
+    missing = [name for name in TIMING if name not in timing]
+    if missing:
+        raise BadRun(f"{path} lacks {', '.join(missing)}")
+    return timing
+
+
+def read_case(path):
+    table = read_table(path)
+    if not all(np.all(np.isfinite(values)) for values in table.values()):
+        raise BadRun(f"{path} holds a value that is not finite")
+    return table
+
+
+def wave(table, node, side=None):
+    """One node of the bench, by its name in the sampler schematic and the side it sits on."""
+    if node in ("vdd", "vss"):
+        name = f"v({node})"
+    elif node == "sample":
+        name = "v(xcore.sample_a)"
+    elif node == "top":
+        name = f"v(xcore.top{side})"
+    elif node in ("vin", "src"):
+        name = f"v({node}{side})"
+    else:
+        name = f"v(xcore.xsample_{side}.{node})"
+    if name not in table:
+        raise BadRun(f"the waveform has no column {name}")
+    return table[name]
+
+
+def differential(table, node):
+    return wave(table, node, "p") - wave(table, node, "n")
+
+
+def at(time, values, moment):
+    """Value at a moment, interpolated as ngspice's find ... at= does."""
+    if not time[0] <= moment <= time[-1]:
+        raise BadRun(f"{moment * 1e9:.1f} ns lies outside the run")
+    return float(np.interp(moment, time, values))
+
+
+def integral(time, values, start, stop):
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([at(time, values, start)], values[inside], [at(time, values, stop)]))
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2)
+
+
+def openings(table, count):
+    """Times where sample falls through half the supply, the first count of them."""
+    time = table["time"]
+    half = wave(table, "vdd")[0] / 2
+    found = crossings(time, wave(table, "sample"), half, rising=False)
+    if len(found) < count:
+        raise BadRun(f"sample falls {len(found)} times, {count} expected")
+    return found[:count]
+
+
+def line_residuals(inputs, outputs):
+    """Slope, offset and residuals of the least-squares line, residuals in LSB."""
+    inputs, outputs = np.asarray(inputs, float), np.asarray(outputs, float)
+    if len(inputs) < 3 or np.ptp(inputs) == 0:
+        raise BadRun("a line fit needs three or more distinct inputs")
+    slope, offset = np.polyfit(inputs, outputs, 1)
+    return float(slope), float(offset), (outputs - offset - slope * inputs) / LSB
+
+
+def bend(table, timing):
+    time = table["time"]
+    held = differential(table, "top")
+    inputs = timing["d_first"] + timing["d_step"] * np.arange(BEND_INPUTS)
+    sampled = [at(time, held, moment + 60e-9) for moment in openings(table, BEND_INPUTS)]
+    slope, offset, residuals = line_residuals(inputs, sampled)
+    return {"bend_lsb": float(np.max(np.abs(residuals))), "bend_gain": slope, "bend_offset_v": offset}, residuals
+
+
+def droop(time, held, opened, t_bit):
+    """Signed change of the held differential from bit 9 to bit 0, in volts.
+
+    Each bit cycle contributes its rate after the DAC step has settled, times the cycle, so the
+    DAC steps themselves do not count.
+    """
+    total = 0.0
+    for bit in range(1, BITS):
+        start = opened + bit * t_bit + 30e-9
+        stop = opened + (bit + 1) * t_bit - 1e-9
+        total += (at(time, held, stop) - at(time, held, start)) / (stop - start) * t_bit
+    return total
+
+
+def on_resistance(table, side, moment):
+    """Switch voltage over the current in the source resistor, from the 10 mV step at moment."""
+    time = table["time"]
+    before, after = moment - 1e-9, moment + 5e-9
+    source, pin, top = (wave(table, node, side) for node in ("src", "vin", "top"))
+    drop = [at(time, source, t) - at(time, pin, t) for t in (before, after)]
+    across = [at(time, pin, t) - at(time, top, t) for t in (before, after)]
+    current = (drop[1] - drop[0]) / RSOURCE
+    if current == 0:
+        raise BadRun(f"no step current on side {side} at {moment * 1e9:.1f} ns")
+    resistance = (across[1] - across[0]) / current
+    if resistance <= 0:
+        raise BadRun(f"side {side} gives {resistance:.4g} ohm at {moment * 1e9:.1f} ns")
+    return resistance
+
+
+def top_capacitance(table, moment):
+    """Charge of the step into the positive top plate over the plate's voltage change.
+
+    This serves the feedthrough estimate only. It reads about 10% low, because the coarse time
+    steps of the run miss part of the charging current.
+    """
+    time = table["time"]
+    start, stop = moment - 1e-9, moment + 300e-9
+    current = (wave(table, "src", "p") - wave(table, "vin", "p")) / RSOURCE
+    charge = integral(time, current, start, stop)
+    top = wave(table, "top", "p")
+    rise = at(time, top, stop) - at(time, top, start)
+    if rise == 0:
+        raise BadRun("the top plate did not follow the step")
+    return charge / rise
+
+
+def stress(table):
+    """Largest voltage between drain, gate and source of any device, and against the bulk."""
+    between, bulk = 0.0, 0.0
+    for side in ("p", "n"):
+        for nodes in DEVICES.values():
+            volts = [wave(table, node, side) for node in nodes]
+            for first in range(3):
+                for other in range(first + 1, 4):
+                    peak = float(np.max(np.abs(volts[first] - volts[other])))
+                    if other < 3:
+                        between = max(between, peak)
+                    else:
+                        bulk = max(bulk, peak)
+    return between, bulk
+
+
+def hold_case(table, timing):
+    """Droop, boot voltage, gate overdrive, on-resistance and top-plate capacitance of one hold case."""
+    time = table["time"]
+    opened = openings(table, 1)[0]
+    found = {"droop": droop(time, differential(table, "top"), opened, timing["t_bit"])}
+    boot = wave(table, "boot_p", "p") - wave(table, "boot_n", "p")
+    found["boot"] = at(time, boot, timing["t_step"] - 1e-6)
+    found["overdrive"] = min(
+        at(time, wave(table, "gate", side) - wave(table, "vin", side), opened - 10e-9) for side in ("p", "n")
+    )
+    found["ron"] = {side: on_resistance(table, side, timing["t_step"]) for side in ("p", "n")}
+    found["ctop"] = top_capacitance(table, timing["t_step"])
+    return found
+
+
+def feedthrough(table, timing, rate, ctop):
+    """Drain-source capacitance from the input swing during hold, with the droop rate taken out."""
+    time = table["time"]
+    before, after = timing["t_swing"] - 20e-9, timing["t_swing"] + 200e-9
+    held, driven = differential(table, "top"), differential(table, "vin")
+    moved = at(time, held, after) - at(time, held, before)
+    swing = at(time, driven, after) - at(time, driven, before)
+    if swing == 0:
+        raise BadRun("the input did not swing during hold")
+    return ctop * (moved - rate * (after - before)) / swing
+
+
+def figures(folder):
+    folder = Path(folder)
+    timing = read_timing(folder / "sampler_timing.txt")
+    tables = [read_case(folder / f"sampler_case{case}.txt") for case in range(CASES)]
+    supply = wave(tables[0], "vdd")[0]
+
+    result, residuals = bend(tables[0], timing)
+    holds = [hold_case(table, timing) for table in tables[1:]]
+    for name, found in zip(("mid", "full", "swing"), holds):
+        result[f"droop_{name}_lsb"] = abs(found["droop"]) / LSB
+
+    values = [found["ron"][side] for found in holds[:2] for side in ("p", "n")]
+    result["ron_ohm"] = max(values)
+    result["ron_min_ohm"] = min(values)
+    result["ron_variation_pct"] = 100 * (max(values) / min(values) - 1)
+    result["ron_vin_0p5_ohm"] = holds[0]["ron"]["p"]
+    result["ron_vin_high_ohm"] = holds[1]["ron"]["p"]
+    result["ron_vin_low_ohm"] = holds[1]["ron"]["n"]
+
+    swing = holds[2]
+    rate = swing["droop"] / ((BITS - 1) * timing["t_bit"])
+    result["cds_ff"] = abs(feedthrough(tables[3], timing, rate, swing["ctop"])) * 1e15
+    result["boot_v"] = holds[0]["boot"]
+    result["gate_overdrive_v"] = min(holds[0]["overdrive"], holds[1]["overdrive"])
+
+    peaks = [stress(table) for table in tables]
+    result["stress_v"] = max(peak for peak, _ in peaks)
+    result["stress_ratio"] = result["stress_v"] / supply
+    result["junction_v"] = max(peak for _, peak in peaks)
+    result["cases_run"] = len(tables)
+    return result, residuals
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="the run folder that holds sampler_timing.txt and sampler_case*.txt")
+    args = parser.parse_args(argv)
+    try:
+        result, residuals = figures(args.folder)
+    except BadRun as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("* sampled differential off its line, LSB, from the lowest input up: " + " ".join(f"{value:.4f}" for value in residuals))
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
