@@ -12,9 +12,10 @@ from codes import BadRun, crossings, read_table
 LSB = 2 / 1024
 RSOURCE = 1e3
 BEND_INPUTS = 11
+SWEEP_INPUTS = 11
 BITS = 10
-CASES = 4
-TIMING = ("t_step", "t_swing", "t_bit", "d_first", "d_step")
+CASES = 5
+TIMING = ("t_step", "t_swing", "t_bit", "d_first", "d_step", "t_first", "t_period", "t_ron")
 
 # drain, gate, source and bulk of each sampler device, as nodes of one side
 DEVICES = {
@@ -164,6 +165,21 @@ def on_resistance(table, side, moment):
     return resistance
 
 
+def sweep(table, timing):
+    """(input, side, on-resistance) at each 10 mV step of the on-resistance sweep."""
+    time = table["time"]
+    half = wave(table, "vdd")[0] / 2
+    found = []
+    for index in range(SWEEP_INPUTS):
+        moment = timing["t_first"] + index * timing["t_period"] + timing["t_ron"]
+        if min(at(time, wave(table, "sample"), t) for t in (moment - 1e-9, moment + 5e-9)) < half:
+            raise BadRun(f"the switch is not tracking at the step at {moment * 1e9:.1f} ns")
+        for side in ("p", "n"):
+            level = at(time, wave(table, "src", side), moment + 5e-9)
+            found.append((level, side, on_resistance(table, side, moment)))
+    return found
+
+
 def top_capacitance(table, moment):
     """Charge of the step into the positive top plate over the plate's voltage change.
 
@@ -231,11 +247,12 @@ def figures(folder):
     supply = wave(tables[0], "vdd")[0]
 
     result, residuals = bend(tables[0], timing)
-    holds = [hold_case(table, timing) for table in tables[1:]]
+    holds = [hold_case(table, timing) for table in tables[1:4]]
     for name, found in zip(("mid", "full", "swing"), holds):
         result[f"droop_{name}_lsb"] = abs(found["droop"]) / LSB
 
-    values = [found["ron"][side] for found in holds[:2] for side in ("p", "n")]
+    swept = sweep(tables[4], timing)
+    values = [ron for _, _, ron in swept] + [found["ron"][side] for found in holds[:2] for side in ("p", "n")]
     result["ron_ohm"] = max(values)
     result["ron_min_ohm"] = min(values)
     result["ron_variation_pct"] = 100 * (max(values) / min(values) - 1)
@@ -254,7 +271,7 @@ def figures(folder):
     result["stress_ratio"] = result["stress_v"] / supply
     result["junction_v"] = max(peak for _, peak in peaks)
     result["cases_run"] = len(tables)
-    return result, residuals
+    return result, residuals, swept
 
 
 def main(argv=None):
@@ -262,11 +279,13 @@ def main(argv=None):
     parser.add_argument("folder", help="the run folder that holds sampler_timing.txt and sampler_case*.txt")
     args = parser.parse_args(argv)
     try:
-        result, residuals = figures(args.folder)
+        result, residuals, swept = figures(args.folder)
     except BadRun as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print("* sampled differential off its line, LSB, from the lowest input up: " + " ".join(f"{value:.4f}" for value in residuals))
+    for level, side, ron in sorted(swept):
+        print(f"* on-resistance with vin{side} at {level:.3f} V: {ron:.1f} ohm")
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

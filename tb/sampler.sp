@@ -15,6 +15,8 @@ xcore vinp vinn vref sample comp_clk
 .param walk=0
 .param code=512
 .param bend=0
+.param sweep=0
+.param droop={1-bend-sweep}
 .param t_track=4u
 .param t_open=5.5u
 .param t_step=4.9u
@@ -29,6 +31,9 @@ xcore vinp vinn vref sample comp_clk
 .param t_change=150n
 .param t_settle=500n
 
+* on-resistance sweep: the same sample pulses, a 10 mV step 300 ns into each
+.param t_ron=300n
+
 * supplies
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -36,14 +41,17 @@ vrefs vref_src 0 {vref}
 rref vref_src vref 100
 
 * inputs through 1 kOhm a side. In the droop cases a small step during tracking and an
-* optional swing after opening, in the bend sweep a new level in each hold.
-vdroopp droopp 0 pwl(0 {(1-bend)*(vcm+vdiff/2)} {t_step} {(1-bend)*(vcm+vdiff/2)}
-+ {t_step+1n} {(1-bend)*(vcm+vdiff/2+vstep)} {t_swing} {(1-bend)*(vcm+vdiff/2+vstep)}
-+ {t_swing+100n} {(1-bend)*(vcm+vafter/2)})
-vdroopn droopn 0 pwl(0 {(1-bend)*(vcm-vdiff/2)} {t_step} {(1-bend)*(vcm-vdiff/2)}
-+ {t_step+1n} {(1-bend)*(vcm-vdiff/2-vstep)} {t_swing} {(1-bend)*(vcm-vdiff/2-vstep)}
-+ {t_swing+100n} {(1-bend)*(vcm-vafter/2)})
-vbendp srcp droopp pwl(0 {bend*vcm} {t_settle} {bend*vcm} {t_settle+10n} {bend*(vcm+d_first/2)}
+* optional swing after opening, in the bend sweep a new level in each hold. The
+* on-resistance sweep sets each side to 0 to 1 V in 0.1 V steps (vinn falling as vinp
+* rises). Each level is approached by a 10 mV step from the mid-scale side, so the
+* input never leaves 0 to 1 V.
+vdroopp droopp 0 pwl(0 {droop*(vcm+vdiff/2)} {t_step} {droop*(vcm+vdiff/2)}
++ {t_step+1n} {droop*(vcm+vdiff/2+vstep)} {t_swing} {droop*(vcm+vdiff/2+vstep)}
++ {t_swing+100n} {droop*(vcm+vafter/2)})
+vdroopn droopn 0 pwl(0 {droop*(vcm-vdiff/2)} {t_step} {droop*(vcm-vdiff/2)}
++ {t_step+1n} {droop*(vcm-vdiff/2-vstep)} {t_swing} {droop*(vcm-vdiff/2-vstep)}
++ {t_swing+100n} {droop*(vcm-vafter/2)})
+vbendp srcp sweepp pwl(0 {bend*vcm} {t_settle} {bend*vcm} {t_settle+10n} {bend*(vcm+d_first/2)}
 + {t_first+t_on+t_change} {bend*(vcm+d_first/2)} {t_first+t_on+t_change+10n} {bend*(vcm+(d_first+d_step)/2)}
 + {t_first+1*t_period+t_on+t_change} {bend*(vcm+(d_first+1*d_step)/2)} {t_first+1*t_period+t_on+t_change+10n} {bend*(vcm+(d_first+2*d_step)/2)}
 + {t_first+2*t_period+t_on+t_change} {bend*(vcm+(d_first+2*d_step)/2)} {t_first+2*t_period+t_on+t_change+10n} {bend*(vcm+(d_first+3*d_step)/2)}
@@ -54,7 +62,7 @@ vbendp srcp droopp pwl(0 {bend*vcm} {t_settle} {bend*vcm} {t_settle+10n} {bend*(
 + {t_first+7*t_period+t_on+t_change} {bend*(vcm+(d_first+7*d_step)/2)} {t_first+7*t_period+t_on+t_change+10n} {bend*(vcm+(d_first+8*d_step)/2)}
 + {t_first+8*t_period+t_on+t_change} {bend*(vcm+(d_first+8*d_step)/2)} {t_first+8*t_period+t_on+t_change+10n} {bend*(vcm+(d_first+9*d_step)/2)}
 + {t_first+9*t_period+t_on+t_change} {bend*(vcm+(d_first+9*d_step)/2)} {t_first+9*t_period+t_on+t_change+10n} {bend*(vcm+(d_first+10*d_step)/2)})
-vbendn srcn droopn pwl(0 {bend*vcm} {t_settle} {bend*vcm} {t_settle+10n} {bend*(vcm-d_first/2)}
+vbendn srcn sweepn pwl(0 {bend*vcm} {t_settle} {bend*vcm} {t_settle+10n} {bend*(vcm-d_first/2)}
 + {t_first+t_on+t_change} {bend*(vcm-d_first/2)} {t_first+t_on+t_change+10n} {bend*(vcm-(d_first+d_step)/2)}
 + {t_first+1*t_period+t_on+t_change} {bend*(vcm-(d_first+1*d_step)/2)} {t_first+1*t_period+t_on+t_change+10n} {bend*(vcm-(d_first+2*d_step)/2)}
 + {t_first+2*t_period+t_on+t_change} {bend*(vcm-(d_first+2*d_step)/2)} {t_first+2*t_period+t_on+t_change+10n} {bend*(vcm-(d_first+3*d_step)/2)}
@@ -65,14 +73,58 @@ vbendn srcn droopn pwl(0 {bend*vcm} {t_settle} {bend*vcm} {t_settle+10n} {bend*(
 + {t_first+7*t_period+t_on+t_change} {bend*(vcm-(d_first+7*d_step)/2)} {t_first+7*t_period+t_on+t_change+10n} {bend*(vcm-(d_first+8*d_step)/2)}
 + {t_first+8*t_period+t_on+t_change} {bend*(vcm-(d_first+8*d_step)/2)} {t_first+8*t_period+t_on+t_change+10n} {bend*(vcm-(d_first+9*d_step)/2)}
 + {t_first+9*t_period+t_on+t_change} {bend*(vcm-(d_first+9*d_step)/2)} {t_first+9*t_period+t_on+t_change+10n} {bend*(vcm-(d_first+10*d_step)/2)})
+vsweepp sweepp droopp pwl(0 {sweep*vcm} {t_settle} {sweep*vcm} {t_settle+10n} {sweep*(0.0+vstep)}
++ {t_first+t_ron} {sweep*(0.0+vstep)} {t_first+t_ron+1n} {sweep*0.0}
++ {t_first+t_on+t_change} {sweep*0.0} {t_first+t_on+t_change+10n} {sweep*(0.1+vstep)}
++ {t_first+1*t_period+t_ron} {sweep*(0.1+vstep)} {t_first+1*t_period+t_ron+1n} {sweep*0.1}
++ {t_first+1*t_period+t_on+t_change} {sweep*0.1} {t_first+1*t_period+t_on+t_change+10n} {sweep*(0.2+vstep)}
++ {t_first+2*t_period+t_ron} {sweep*(0.2+vstep)} {t_first+2*t_period+t_ron+1n} {sweep*0.2}
++ {t_first+2*t_period+t_on+t_change} {sweep*0.2} {t_first+2*t_period+t_on+t_change+10n} {sweep*(0.3+vstep)}
++ {t_first+3*t_period+t_ron} {sweep*(0.3+vstep)} {t_first+3*t_period+t_ron+1n} {sweep*0.3}
++ {t_first+3*t_period+t_on+t_change} {sweep*0.3} {t_first+3*t_period+t_on+t_change+10n} {sweep*(0.4+vstep)}
++ {t_first+4*t_period+t_ron} {sweep*(0.4+vstep)} {t_first+4*t_period+t_ron+1n} {sweep*0.4}
++ {t_first+4*t_period+t_on+t_change} {sweep*0.4} {t_first+4*t_period+t_on+t_change+10n} {sweep*(0.5-vstep)}
++ {t_first+5*t_period+t_ron} {sweep*(0.5-vstep)} {t_first+5*t_period+t_ron+1n} {sweep*0.5}
++ {t_first+5*t_period+t_on+t_change} {sweep*0.5} {t_first+5*t_period+t_on+t_change+10n} {sweep*(0.6-vstep)}
++ {t_first+6*t_period+t_ron} {sweep*(0.6-vstep)} {t_first+6*t_period+t_ron+1n} {sweep*0.6}
++ {t_first+6*t_period+t_on+t_change} {sweep*0.6} {t_first+6*t_period+t_on+t_change+10n} {sweep*(0.7-vstep)}
++ {t_first+7*t_period+t_ron} {sweep*(0.7-vstep)} {t_first+7*t_period+t_ron+1n} {sweep*0.7}
++ {t_first+7*t_period+t_on+t_change} {sweep*0.7} {t_first+7*t_period+t_on+t_change+10n} {sweep*(0.8-vstep)}
++ {t_first+8*t_period+t_ron} {sweep*(0.8-vstep)} {t_first+8*t_period+t_ron+1n} {sweep*0.8}
++ {t_first+8*t_period+t_on+t_change} {sweep*0.8} {t_first+8*t_period+t_on+t_change+10n} {sweep*(0.9-vstep)}
++ {t_first+9*t_period+t_ron} {sweep*(0.9-vstep)} {t_first+9*t_period+t_ron+1n} {sweep*0.9}
++ {t_first+9*t_period+t_on+t_change} {sweep*0.9} {t_first+9*t_period+t_on+t_change+10n} {sweep*(1.0-vstep)}
++ {t_first+10*t_period+t_ron} {sweep*(1.0-vstep)} {t_first+10*t_period+t_ron+1n} {sweep*1.0})
+vsweepn sweepn droopn pwl(0 {sweep*vcm} {t_settle} {sweep*vcm} {t_settle+10n} {sweep*(1.0-vstep)}
++ {t_first+t_ron} {sweep*(1.0-vstep)} {t_first+t_ron+1n} {sweep*1.0}
++ {t_first+t_on+t_change} {sweep*1.0} {t_first+t_on+t_change+10n} {sweep*(0.9-vstep)}
++ {t_first+1*t_period+t_ron} {sweep*(0.9-vstep)} {t_first+1*t_period+t_ron+1n} {sweep*0.9}
++ {t_first+1*t_period+t_on+t_change} {sweep*0.9} {t_first+1*t_period+t_on+t_change+10n} {sweep*(0.8-vstep)}
++ {t_first+2*t_period+t_ron} {sweep*(0.8-vstep)} {t_first+2*t_period+t_ron+1n} {sweep*0.8}
++ {t_first+2*t_period+t_on+t_change} {sweep*0.8} {t_first+2*t_period+t_on+t_change+10n} {sweep*(0.7-vstep)}
++ {t_first+3*t_period+t_ron} {sweep*(0.7-vstep)} {t_first+3*t_period+t_ron+1n} {sweep*0.7}
++ {t_first+3*t_period+t_on+t_change} {sweep*0.7} {t_first+3*t_period+t_on+t_change+10n} {sweep*(0.6-vstep)}
++ {t_first+4*t_period+t_ron} {sweep*(0.6-vstep)} {t_first+4*t_period+t_ron+1n} {sweep*0.6}
++ {t_first+4*t_period+t_on+t_change} {sweep*0.6} {t_first+4*t_period+t_on+t_change+10n} {sweep*(0.5-vstep)}
++ {t_first+5*t_period+t_ron} {sweep*(0.5-vstep)} {t_first+5*t_period+t_ron+1n} {sweep*0.5}
++ {t_first+5*t_period+t_on+t_change} {sweep*0.5} {t_first+5*t_period+t_on+t_change+10n} {sweep*(0.4+vstep)}
++ {t_first+6*t_period+t_ron} {sweep*(0.4+vstep)} {t_first+6*t_period+t_ron+1n} {sweep*0.4}
++ {t_first+6*t_period+t_on+t_change} {sweep*0.4} {t_first+6*t_period+t_on+t_change+10n} {sweep*(0.3+vstep)}
++ {t_first+7*t_period+t_ron} {sweep*(0.3+vstep)} {t_first+7*t_period+t_ron+1n} {sweep*0.3}
++ {t_first+7*t_period+t_on+t_change} {sweep*0.3} {t_first+7*t_period+t_on+t_change+10n} {sweep*(0.2+vstep)}
++ {t_first+8*t_period+t_ron} {sweep*(0.2+vstep)} {t_first+8*t_period+t_ron+1n} {sweep*0.2}
++ {t_first+8*t_period+t_on+t_change} {sweep*0.2} {t_first+8*t_period+t_on+t_change+10n} {sweep*(0.1+vstep)}
++ {t_first+9*t_period+t_ron} {sweep*(0.1+vstep)} {t_first+9*t_period+t_ron+1n} {sweep*0.1}
++ {t_first+9*t_period+t_on+t_change} {sweep*0.1} {t_first+9*t_period+t_on+t_change+10n} {sweep*(0.0+vstep)}
++ {t_first+10*t_period+t_ron} {sweep*(0.0+vstep)} {t_first+10*t_period+t_ron+1n} {sweep*0.0})
 rsrcp srcp vinp 1k
 rsrcn srcn vinn 1k
 
 * sample: low for a whole conversion after reset, then 1.5 us of tracking in the droop
 * cases, or eleven 400 ns tracking phases in the bend sweep
-vsample_droop sample_droop 0 pwl(0 0 {t_track} 0 {t_track+0.1n} {(1-bend)*vdd} {t_open} {(1-bend)*vdd}
+vsample_droop sample_droop 0 pwl(0 0 {t_track} 0 {t_track+0.1n} {droop*vdd} {t_open} {droop*vdd}
 + {t_open+0.1n} 0)
-vsample_bend sample_in sample_droop pulse(0 {bend*vdd} {t_first} 0.1n 0.1n {t_on} {t_period} 11)
+vsample_bend sample_in sample_droop pulse(0 {(bend+sweep)*vdd} {t_first} 0.1n 0.1n {t_on} {t_period} 11)
 xbs sample sample_in vdd vss sg13g2_buf_1
 
 * comparator clock held low, so its input pair loads the top plates in the reset state
@@ -137,6 +189,9 @@ xbn0 dn0 sn0 vdd vss sg13g2_buf_1
 .csparam t_bit = {t_bit}
 .csparam d_first = {d_first}
 .csparam d_step = {d_step}
+.csparam t_first = {t_first}
+.csparam t_period = {t_period}
+.csparam t_ron = {t_ron}
 
 .control
 set num_threads=1
@@ -158,11 +213,16 @@ echo "t_swing $&t_swing" >> sampler_timing.txt
 echo "t_bit $&t_bit" >> sampler_timing.txt
 echo "d_first $&d_first" >> sampler_timing.txt
 echo "d_step $&d_step" >> sampler_timing.txt
+echo "t_first $&t_first" >> sampler_timing.txt
+echo "t_period $&t_period" >> sampler_timing.txt
+echo "t_ron $&t_ron" >> sampler_timing.txt
 
 * case 0 bend sweep, 1 mid-scale, 2 near full scale with the DAC stepped as its conversion
-* steps it, 3 near full scale then swung to the opposite full scale in hold
-foreach case 0 1 2 3
+* steps it, 3 near full scale then swung to the opposite full scale in hold, 4 on-resistance
+* sweep
+foreach case 0 1 2 3 4
   alterparam bend = 0
+  alterparam sweep = 0
   alterparam walk = 0
   alterparam vdiff = 0
   alterparam vafter = 0
@@ -181,11 +241,18 @@ foreach case 0 1 2 3
     alterparam vdiff = 0.95
     alterparam vafter = -0.95
   end
+  if $case = 4
+    alterparam sweep = 1
+  end
   reset
   if $case = 0
     tran 2n 7.7u
-  else
+  end
+  if $case > 0 and $case < 4
     tran 5n 8.05u
+  end
+  if $case = 4
+    tran 5n 7.7u
   end
   wrdata sampler_case{$case}.txt $columns
   destroy all

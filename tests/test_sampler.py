@@ -16,7 +16,8 @@ SCRIPT = ROOT / "tb" / "sampler.py"
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.2
 LSB = 2 / 1024
-TIMING = {"t_step": 4.9e-6, "t_swing": 5.55e-6, "t_bit": 250e-9, "d_first": -0.94, "d_step": 0.188}
+TIMING = {"t_step": 4.9e-6, "t_swing": 5.55e-6, "t_bit": 250e-9, "d_first": -0.94, "d_step": 0.188,
+          "t_first": 1e-6, "t_period": 600e-9, "t_ron": 300e-9}
 INNER = ("gate", "boot_p", "boot_n", "boot_g", "gate_mid", "sample_b", "sample_d", "sample_e")
 COLUMNS = ["v(srcp)", "v(srcn)", "v(vinp)", "v(vinn)", "v(xcore.topp)", "v(xcore.topn)", "v(xcore.sample_a)", "v(vdd)", "v(vss)"] + [
     f"v(xcore.xsample_{side}.{node})" for side in "pn" for node in INNER
@@ -98,6 +99,40 @@ def hold_case(resistance, vdiff=0.0, vafter=None, droop_volts=0.0, cds=0.0, dac_
     return table
 
 
+def sweep_case(resistance, capacitance=3e-12):
+    """Eleven tracking phases; in each, vinp steps onto 0.1 V times its index and vinn onto 1 V less that.
+
+    resistance(level, side) gives the switch in ohm. Between steps every node sits at the level
+    it starts from, 10 mV toward mid-scale.
+    """
+    steps = [TIMING["t_first"] + index * TIMING["t_period"] + TIMING["t_ron"] for index in range(11)]
+    table = blank(7.7e-6, 2e-9)
+    time = np.union1d(table["time"], np.concatenate([np.arange(moment - 2e-9, moment + 40e-9, 0.02e-9) for moment in steps]))
+    table = {name: np.interp(time, table["time"], values) for name, values in table.items()}
+    for index in range(11):
+        start = TIMING["t_first"] + index * TIMING["t_period"]
+        table["v(xcore.sample_a)"][(time >= start) & (time < start + 400e-9)] = VDD
+    for side in ("p", "n"):
+        source, pin, top = (np.full_like(time, 0.5) for _ in range(3))
+        for index, moment in enumerate(steps):
+            level = index / 10 if side == "p" else 1 - index / 10
+            before = level + (10e-3 if level < 0.5 else -10e-3)
+            begin = 500e-9 if index == 0 else steps[index - 1] + 260e-9
+            end = steps[index + 1] - 40e-9 if index < 10 else np.inf
+            waiting = (time >= begin) & (time < moment)
+            for wave in (source, pin, top):
+                wave[waiting] = before
+            stepped = (time >= moment) & (time < end)
+            ohms = resistance(level, side)
+            decay = np.exp(-(time[stepped] - moment) / (capacitance * (1e3 + ohms)))
+            current = (level - before) / (1e3 + ohms) * decay
+            top[stepped] = before + (level - before) * (1 - decay)
+            pin[stepped] = top[stepped] + ohms * current
+            source[stepped] = level
+        table[f"v(src{side})"], table[f"v(vin{side})"], table[f"v(xcore.top{side})"] = source, pin, top
+    return table
+
+
 def write_run(folder, cases=None, timing=None):
     folder.mkdir(parents=True, exist_ok=True)
     timing = TIMING if timing is None else timing
@@ -108,6 +143,7 @@ def write_run(folder, cases=None, timing=None):
             hold_case({"p": 300, "n": 300}, droop_volts=0.1 * LSB),
             hold_case({"p": 250, "n": 260}, vdiff=0.95, droop_volts=-0.3 * LSB, dac_steps=0.2),
             hold_case({"p": 250, "n": 260}, vdiff=0.95, vafter=-0.95, droop_volts=2 * LSB, cds=5e-15),
+            sweep_case(lambda level, side: 270),
         ]
     for index, table in enumerate(cases):
         write(folder / f"sampler_case{index}.txt", table)
@@ -251,7 +287,7 @@ def test_whole_run_figures(tmp_path):
     assert found["ron_vin_low_ohm"] == pytest.approx(260, rel=1e-3)
     assert found["cds_ff"] == pytest.approx(5, rel=0.01)
     assert found["stress_ratio"] == pytest.approx(found["stress_v"] / VDD, rel=1e-5)
-    assert found["cases_run"] == 4
+    assert found["cases_run"] == 5
 
 
 def test_on_resistance_extremes_in_either_order(tmp_path):
@@ -262,6 +298,7 @@ def test_on_resistance_extremes_in_either_order(tmp_path):
             hold_case({"p": low, "n": 300}),
             hold_case({"p": 300, "n": high}, vdiff=0.95),
             hold_case({"p": 300, "n": 300}, vdiff=0.95, vafter=-0.95, cds=1e-15),
+            sweep_case(lambda level, side: 300),
         ]
         found = figures(run(write_run(tmp_path / f"run{low}", cases)).stdout)
         spreads.append((found["ron_ohm"], found["ron_min_ohm"], found["ron_variation_pct"]))
@@ -270,14 +307,55 @@ def test_on_resistance_extremes_in_either_order(tmp_path):
     assert spreads[0][2] == pytest.approx(75, rel=1e-2)
 
 
+@pytest.mark.parametrize("rising", ["p", "n"])
+def test_sweep_known_answer_on_either_side(rising):
+    # one side rises from 250 ohm at 0 V to 350 ohm at 1 V, the other holds 300 ohm
+    ohms = lambda level, side: 250 + 100 * level if side == rising else 300  # noqa: E731
+    found = sampler.sweep(sweep_case(ohms), TIMING)
+    assert len(found) == 22
+    levels = sorted({round(level, 6) for level, _, _ in found})
+    assert levels == pytest.approx([index / 10 for index in range(11)], abs=1e-9)
+    for level, side, ron in found:
+        assert ron == pytest.approx(ohms(level, side), rel=1e-3)
+
+
+def test_sweep_extremes_reach_the_figures(tmp_path):
+    spreads = []
+    for rising in ("p", "n"):
+        cases = [
+            bend_case(),
+            hold_case({"p": 300, "n": 300}),
+            hold_case({"p": 300, "n": 300}, vdiff=0.95),
+            hold_case({"p": 300, "n": 300}, vdiff=0.95, vafter=-0.95, cds=1e-15),
+            sweep_case(lambda level, side: 240 + 200 * level if side == rising else 300),
+        ]
+        result = run(write_run(tmp_path / f"run{rising}", cases))
+        assert result.returncode == 0, result.stderr
+        assert result.stdout.count("* on-resistance with") == 22
+        found = figures(result.stdout)
+        spreads.append((found["ron_ohm"], found["ron_min_ohm"], found["ron_variation_pct"]))
+    assert spreads[0] == pytest.approx(spreads[1], rel=1e-4)
+    assert spreads[0][0] == pytest.approx(440, rel=1e-3)
+    assert spreads[0][1] == pytest.approx(240, rel=1e-3)
+    assert spreads[0][2] == pytest.approx(100 * (440 / 240 - 1), rel=1e-3)
+
+
+def test_sweep_step_outside_tracking_fails():
+    table = sweep_case(lambda level, side: 300)
+    start = TIMING["t_first"] + 4 * TIMING["t_period"]
+    table["v(xcore.sample_a)"][(table["time"] >= start) & (table["time"] < start + 400e-9)] = 0
+    with pytest.raises(BadRun, match="not tracking"):
+        sampler.sweep(table, TIMING)
+
+
 # bad runs
 
 def test_missing_case_fails(tmp_path):
     folder = write_run(tmp_path / "run")
-    (folder / "sampler_case3.txt").unlink()
+    (folder / "sampler_case4.txt").unlink()
     result = run(folder)
     assert result.returncode != 0
-    assert "sampler_case3" in result.stderr
+    assert "sampler_case4" in result.stderr
 
 
 def test_missing_timing_fails(tmp_path):
