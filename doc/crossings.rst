@@ -76,19 +76,19 @@ that already stands in signoff/pending for the sign-off corners.
      - 1.037
      - 1.030
      - 1.031
-     - 1.0499
+     - 1.05004 *
      - 1.034
    * - sampler_ron (500 ohm)
      - 440
      - 359
      - 228
-     - 428
+     - 440
      - 262
    * - sampler_ron_variation (30%)
      - 21.0
      - 28.9
      - 17.9
-     - 29.3
+     - 34.9 *
      - 20.8
    * - sampler_droop_mid (0.25 LSB)
      - 0.0002
@@ -163,6 +163,16 @@ the droop rows (0.75 and 2.63 LSB at fast_hot_low against 0.56 and 2.18 at
 fast in the CI run of 150060f). The trim step follows temperature as the failure notes explain, so it
 is high at the hot crossings and low at slow_mos_fast_passives, where the
 trim units are also 10% smaller.
+
+The sampler bench has since gained a sweep of the on-resistance over 0 to 1
+V in 0.1 V steps. It was rerun at slow_mos_fast_passives alone on 074362a.
+Its on-resistance and stress figures there replace the earlier ones, and its
+bend and droop figures agree with them. The on-resistance spread rises from
+29.3% at three inputs to 34.9%, and that row stands in signoff/pending. The
+stress ratio reads 1.05004, the same peak of sample_e against vss that gave
+1.0499 before, now reached once more by the sweep. It is no sign-off corner,
+so it has no pending row. The on-resistance at the other crossings is still
+that of the three inputs.
 
 The first run at slow_mos_fast_passives failed its operating point in the
 sampler bench, and then put a sampler node 5% above VDD. Both were mended

@@ -119,6 +119,51 @@ Sampler bench run time with the bend sweep
   and the three droop cases with the comparator and the DAC drivers as
   loads, about 80 s a corner.
 
+On-resistance measured at three inputs
+  The bench took the on-resistance at 0.5 V and near 0.025 and 0.975 V
+  only, which gave a spread of 27.9% at slow. The NMOS loses overdrive to
+  body effect as the input rises and MP only helps above about 0.6 V, so
+  the worst input lay between the three. The bench now steps each side
+  from 0 to 1 V in 0.1 V steps, with a 10 mV step onto each level while
+  tracking, which adds about 35 s a corner. At slow the on-resistance runs
+  from 318 ohm at 0 V to 423 ohm at 0.6 V, a spread of 33.1% against 30%,
+  and at the slow MOS, fast passives crossing from 326 to 440 ohm (34.9%).
+  tt gives 17.8% and fast 22.9% (`signoff sim` of the sampler bench at
+  each corner and at that crossing, on 074362a). The same crossing now
+  reads a stress ratio of 1.05004 against 1.05, where the bend sweep alone
+  gave 1.0499. It is the same peak of sample_e against vss at a falling
+  edge of sample, reached once more by the new case.
+
+Spread of the on-resistance at slow
+  Runs of the new case alone at slow showed that MP cannot flatten the
+  curve. A 4 um MP lowers the resistance at 1 V more than at 0.6 V and
+  gave 35.0%, a 2 um MP 34.0% and a 4 um MS 34.0%. The boot capacitor
+  sets how much of VDD reaches the switch gate (0.98 V of 1.08 V at slow
+  with 300 fF), and a CB of 17, 18, 20 and 28 um square gave 29.0, 28.1,
+  26.8 and 24.2%. Three designs were then run through the whole bench,
+  the first by `signoff sim` at each corner and the crossing, the other
+  two as the same decks rerun by ngspice with the resized cell:
+
+  1. CB 20 um (600 fF). The spread was 16.7% at tt, 22.5% at fast and
+     27.6% at the crossing, but the gate to source of MN2 reached 1.071 of
+     VDD at tt, 1.053 at fast and 1.066 at the crossing. The switch gate
+     lags boot_p as the switch opens and now starts from a higher boot
+     voltage. At slow the bend sweep stopped on a time step too small in
+     the comparator.
+  2. CB 20 um with MB at 1.5 um, so that boot_n falls more slowly as the
+     switch opens. MN1 then reached 1.076, 1.080 and 1.097 of VDD at tt,
+     fast and the crossing, because the weaker MB lets boot_n fall below
+     vss as the gate charges.
+  3. CB 20 um with MIP2 at 0.75 um, which delays sample_d and so MB. MR
+     then carried 1.39 of VDD at the crossing (1.50 with 0.5 um), since
+     the gate stays up while gate_mid is pulled down, and the bend rose to
+     0.15 LSB there (0.25 LSB).
+
+  Every attempt breaks the stress limit, so CB stays at 14 um and the row
+  stands in the pending list. A flat on-resistance needs more gate drive
+  than VDD + 5% leaves, or a switch whose threshold does not follow the
+  input.
+
 Comparator
 ----------
 

@@ -7,11 +7,12 @@ E {}
 T {Bootstrapped sampling switch} 0 -560 0 0 0.6 0.6 {}
 T {Ports} 0 -480 0 0 0.4 0.4 {}
 T {Boot capacitor} 200 -360 0 0 0.4 0.4 {}
-T {CB, 300 fF, against about 25 fF on the gate} 440 -10 0 0 0.2 0.2 {}
+T {CB, 300 fF, against about 25 fF on the gate, 600 fF put MN2 over VDD + 5% as the switch opens} 440 -10 0 0 0.2 0.2 {}
 T {Gate drive} 560 -360 0 0 0.4 0.4 {}
 T {weak, MN1 overpowers it} 620 -110 0 0 0.2 0.2 {}
 T {3u so the gate follows boot_p down, 4u latched the hold at fast} 980 -150 0 0 0.2 0.2 {}
 T {3u, holds boot_n as the gate charges} 420 250 0 0 0.2 0.2 {}
+T {MIP2 1.5u, 0.75u kept the gate up against MR as gate_mid fell} 440 360 0 0 0.2 0.2 {}
 T {Gate discharge} 1140 -480 0 0 0.4 0.4 {}
 T {narrow, gate_mid falls no faster than the gate} 1220 -320 0 0 0.2 0.2 {}
 T {Sampling switch} 1260 40 0 0 0.4 0.4 {}
