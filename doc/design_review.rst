@@ -206,3 +206,83 @@ short runs beside the reading. D1 to D8 are its findings.
        state and the floating top plates at the common mode.
      - signoff's notes on those benches, which no longer report the
        fallback.
+
+Review of the second landing
+----------------------------
+
+The tree with the repaired sampler and the drawn comparator was read again
+as a design review, with short runs beside the reading: the transfer at
+eight other inputs, the on-resistance in 0.1 V steps at slow, one input-pair
+finger's mismatch draw in three decks, the trip point after decisions of
+either sign, and the sampler and decision benches at the skewed corners.
+E1 to E6 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - A fresh clone's CI took 40.6 minutes with an empty HOME. The system
+       bench alone ran 32 minutes and started 5.3 minutes in, behind the
+       trim and decision samples.
+     - high
+     - CI_TIME_FIX
+     - CI_TIME_RUN
+   * - E2
+     - The trimmed bench as planned would apply the trim word to a
+       comparator with another mismatch draw than the one it was found on,
+       because ngspice draws instance by instance in netlist order.
+     - high
+     - The comparator is the first instance of the trim fixture, of
+       kotsar_core and of every converter deck, and the block runs of the
+       model put kotsar_core or the comparator first as well. The block
+       runs check that one input-pair finger shows the same delvto in each
+       of their decks.
+     - The trimmed bench prints that finger's delvto from the block run and
+       from the converter deck for every sample (trimmed.finger_delvto_deck_mv
+       and trimmed.finger_delvto_block_mv) and fails when they differ.
+   * - E3
+     - sampler_ron_variation was measured at three inputs and missed the
+       worst one (31.6% at slow, peaking at 0.6 V, against 30%).
+     - medium
+     - The bench now sweeps 0 to 1 V in 0.1 V steps on both sides and reads
+       33.1% at slow (318 ohm at 0 V to 423 ohm at 0.6 V) and 34.9% at the
+       slow MOS, fast passives crossing. A boot capacitor of twice the size
+       met the spread in three designs, but each put one bootstrap device
+       over VDD + 5%, so the switch is unchanged and the row stands in the
+       pending list with its attempts in the failure notes.
+     - Sampler bench at every corner, 11 inputs from 0 to 1 V on both
+       sides.
+   * - E4
+     - The comparator's tail-length fault edited only the schematic and was
+       caught by LVS alone.
+     - low
+     - The slip (1.9 um entered for 0.9 um) is made in the schematic and in
+       the layout script together, so LVS matches, and the slower first
+       stage takes 54 ns at slow and 0.5 V common mode.
+     - Fault comparator_tail_length in signoff/comparator.toml, fails =
+       spec:decision_time.
+   * - E5
+     - The arithmetic in the decks' control sections had no tests.
+     - low
+     - The decision bench's slower sign and trip bisection, the sampler's
+       bend fit, droop, on-resistance and stress extremes, and the DAC's
+       settling time are computed by tb/decision.py, tb/sampler.py and
+       tb/dac_settle.py from what the decks write.
+     - make test (tests/test_decision.py, test_sampler.py,
+       test_dac_settle.py).
+   * - E6
+     - The fn-side trim units were driven straight from the trim pins.
+     - low
+     - Each trim bit is buffered twice inside the comparator from its own
+       vdd, the first inverter driving the fp units and the second the fn
+       units, so the pins drive gates only. The drivers are twice the
+       minimum width, which keeps the trim step at its former 0.88 mV
+       (extracted comparator, tt, no mismatch). fp and fn carry 29.179 and
+       29.198 fF in the extraction.
+     - signoff/comparator.toml (DRC, LVS, decision time) and the trim bench.
