@@ -476,6 +476,30 @@ The system bench stopped with "timestep too small"
   the analog cells or the deck needs the system bench rerun, and the cause
   of the NaN is still not found.
 
+  With the comparator of buffered trim drivers (E6 of the design review)
+  and the comparator drawn first in every deck, the same deck and setting
+  stopped at 13.88 us after 21 minutes, on the comparator's tail node. Eight
+  `signoff sim` runs of that tree at tt, seven side by side on eight cores:
+
+  ==========================  ======  ======  =============================
+  Deck option                 Solver  Step    Result
+  ==========================  ======  ======  =============================
+  none                        Sparse  0.6 ns  stopped at 2.13 us (221 s)
+  none                        Sparse  0.7 ns  to the end (1631 s)
+  none                        Sparse  0.8 ns  stopped at 13.88 us (21 min)
+  none                        Sparse  0.9 ns  to the end (1485 s)
+  none                        Sparse  1 ns    to the end (1445 s)
+  rshunt=1e12                 Sparse  0.8 ns  stopped at 10.63 us (930 s)
+  rshunt=1e12                 Sparse  1 ns    to the end (1421 s)
+  none                        KLU     0.8 ns  stopped at 16.00 us (1269 s)
+  ==========================  ======  ======  =============================
+
+  Every stop names the comparator's tail, which floats between decisions
+  with only the input pair's sub-threshold current on it. The four runs to
+  the end agree within 0.006 uW of power (6.92 uW), 0.001 LSB of code error
+  (0.35 LSB) and 1e-4 of gain (1.022), so the step ceiling does not move the
+  figures. The deck keeps the sparse solver at 1 ns, the fastest of them.
+
   With 35 flops and without the .ic on the top plates, KLU at 1 ns lost the
   operating point
   and Sparse at 1 ns stopped at 1.25 us. The two runs to the end were
@@ -501,6 +525,22 @@ The system bench ran twice
 
 Model parameters
 ----------------
+
+Sine agreement off by two codes at fast
+  The first sine runs of the model bench gave sine.model_difference_lsb = 2
+  at fast (`signoff sim`, one run), at the edge of its 2 LSB row, while the
+  transfer at the same corner agreed within 1. Two causes added up. The
+  model's stimulus file held the run's pin voltages every 10 ns as a
+  staircase, so the near-Nyquist tone, which moves up to about 0.8 mV a
+  nanosecond, was held for up to 10 ns at a stale level. And the model
+  sampled on the clock edge, where the deck's controller, running through
+  d_cosim and its bridges, drops the sample pin about 2.1 ns later and the
+  switch opens a fraction of a nanosecond before the pin crosses mid-rail.
+  The stimulus now follows the pins every 1 ns, the block runs measure the
+  switch's aperture delay with two input ramps of opposite slope, and the
+  converter benches pass the measured clock-to-sample delay to the model.
+  A rerun of the model on the saved fast stimulus then differed by at most
+  1 code.
 
 Bit weights from transient steps
   The first block run stepped each bit's driver in hold and read the top

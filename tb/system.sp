@@ -59,13 +59,14 @@ xloadv loadv valid bench vss sg13g2_buf_1
 
 * ngspice stops this deck with "timestep too small" after a NaN at some
 * clock edge of the kit-cell controller, and where it stops moves with every
-* change to the netlist or the step. With this controller the sparse solver
-* and a 0.8 ns ceiling run to the end at tt (19.5 minutes), while KLU at 1 ns,
-* 0.5 ns and 1 ns with maxord=2, and the sparse solver at 0.5 ns and 1 ns,
-* stopped between 1.1 and 16.4 us. The failure notes, Whole converter, keep
-* the runs.
+* change to the netlist or the step. With this controller and the comparator
+* with buffered trim drivers the sparse solver runs to the end at tt with a
+* 0.7, 0.9 or 1 ns ceiling, and at 1 ns with a 1e12 ohm shunt on every node,
+* while 0.6 ns, 0.8 ns, 0.8 ns with the shunt and KLU at 0.8 ns stopped
+* between 2.1 and 16.0 us, each on the comparator's tail. The deck keeps the
+* sparse solver at 1 ns. The failure notes, Whole converter, keep the runs.
 .control
-tran 1n 16.8u 0 0.8n
+tran 1n 16.8u 0 1n
 meas tran vdd_current avg vdd#branch from=4.625u to=16.625u
 meas tran vref_current avg vref_source#branch from=4.625u to=16.625u
 let power_vdd = -vdd_current * v(vdd)[0] * 1e6
