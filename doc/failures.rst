@@ -523,6 +523,17 @@ The system bench ran twice
   transient a second time, which doubled the bench's time. The system deck
   now runs its analysis and its measurements in the control section alone.
 
+DAC settling read through the plate's drift
+  The settling figure at fast read 259.5 ns in the CI run of commit
+  656a076, against 5.0 ns before the measurement moved into tb/dac_settle.py,
+  which checks the band on both sides of the final value. At 85 C the held
+  top plate drifts by 0.85 mV/us through the sampler's off switch, so the
+  plate left the lower side of a band around its value at the end of the
+  run. The band is now taken around a straight line fitted to the last
+  200 ns, and the drift is printed beside the settling time. The same run's
+  waveforms read 5.3, 10.1 and 6.1 ns at tt, slow and fast. The drift
+  itself is judged by the sampler's droop rows.
+
 Model parameters
 ----------------
 
@@ -541,6 +552,31 @@ Sine agreement off by two codes at fast
   converter benches pass the measured clock-to-sample delay to the model.
   A rerun of the model on the saved fast stimulus then differed by at most
   1 code.
+
+Noise estimate from a decided latch
+  At slow, sample 1 of the CI run of commit 656a076, the model bench read a
+  comparator noise estimate of 1.61 mV rms and an SNDR of 52.6 dB, where the
+  other samples read 0.15 mV. The input-referred density was flat at
+  23 uV/rtHz up to 3 kHz. The operating point of the .noise deck had settled
+  with the SR latch decided, and the ready logic had then turned the tail
+  off, so the pair had almost no gain at low frequency (4e-12 against 3.6e-5
+  from input to sensed current at 100 Hz). The deck now holds the latch's
+  sb and rb at vdd, as they are while precharged through the integration,
+  and the same sample reads 0.149 mV, with samples 2 and 3 unchanged
+  (0.148 mV).
+
+A block run stopped on the comparator's tail
+  In the same CI run the model bench's core transient at slow, sample 5,
+  stopped at 2.70 us with "timestep too small" on the comparator's tail,
+  with the comparator idle and the plates held. With ngdebug set, ngspice
+  reports the tail node as NaN already in the operating point. Eight reruns
+  of that deck, each with one change (rshunt=1e12, gmin 1e-11 or 1e-13,
+  reltol 1e-3, KLU, abstol 1e-14, chgtol 1e-16, a 5 ns ceiling), all ran to
+  the end, so the stop depends on the exact sequence of steps. The block
+  runs and the converter decks of the command benches now run a deck that
+  stops with "timestep too small" again with its step ceiling times 0.9 and
+  then 0.8, which only tightens the time step, and the log says so. That
+  sample then ran through at 0.9.
 
 Bit weights from transient steps
   The first block run stepped each bit's driver in hold and read the top

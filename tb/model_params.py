@@ -368,6 +368,9 @@ alter @idrive_n{bit}[acmag] = 0"""
 # fixture and first in the converter decks. Sources hold fp and fn at their
 # level halfway through the integration, so the pair carries its integrating
 # current, and the noise is read as the difference of the two currents.
+# The latch's sb and rb are held at vdd as precharged, because the operating
+# point may otherwise settle in a decided state whose ready logic turns the
+# tail off (slow, sample 1: 1.6 mV instead of 0.15 mV).
 NOISE = """* kotsar block runs: comparator noise
 .include {header}
 .include {netlist}
@@ -397,6 +400,8 @@ xln yn outn vdd 0 sg13g2_buf_1
 
 vhold_p xd.fp 0 {first_stage}
 vhold_n xd.fn 0 {first_stage}
+vprecharge_s xd.sb 0 {vdd}
+vprecharge_r xd.rb 0 {vdd}
 hsense_p sense_p 0 vhold_p 1
 hsense_n sense_n 0 vhold_n 1
 
@@ -475,18 +480,72 @@ def transient_sources(vdd):
     return "\n".join(lines)
 
 
+# ngspice can stop a transient with "timestep too small" after a NaN on the
+# comparator's tail, which floats while the comparator is idle, and a run with
+# another step ceiling then goes through. Such a run is made again with a
+# tighter ceiling, never a looser one, and the rerun is written in the log.
+CEILINGS = (1.0, 0.9, 0.8)
+
+
+def spice_seconds(text):
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)", text.strip().lower())
+    if not match:
+        raise BlockRunError(f"{text!r} is not a time")
+    scale = {"": 1.0, "s": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+             "fs": 1e-15, "ps": 1e-12, "ns": 1e-9, "us": 1e-6, "ms": 1e-3}
+    if match.group(2) not in scale:
+        raise BlockRunError(f"{text!r} is not a time")
+    return float(match.group(1)) * scale[match.group(2)]
+
+
+def with_ceiling(text, factor):
+    """The deck with each transient's largest step scaled by factor (tstep when none is given)."""
+    if factor == 1.0:
+        return text
+    found = 0
+    lines = []
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower() in ("tran", ".tran"):
+            numbers = [word for word in words[1:] if word.lower() != "uic"]
+            if len(numbers) < 2 or len(numbers) > 4:
+                raise BlockRunError(f"can't read the transient line {line.strip()!r}")
+            step, stop = spice_seconds(numbers[0]), spice_seconds(numbers[1])
+            start = numbers[2] if len(numbers) > 2 else "0"
+            ceiling = spice_seconds(numbers[3]) if len(numbers) > 3 else min(step, stop / 50)
+            line = f"{words[0]} {numbers[0]} {numbers[1]} {start} {ceiling * factor:.6g}"
+            line += " uic" * ("uic" in [word.lower() for word in words])
+            found += 1
+        lines.append(line)
+    if not found:
+        raise BlockRunError("the deck has no transient to tighten")
+    return "\n".join(lines)
+
+
 def ngspice(deck, workdir, seconds=300):
     """Output lines of a batch run of one deck, which must end cleanly."""
-    log = Path(workdir) / (Path(deck).stem + ".log")
-    try:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, text=True,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=seconds)
-    except subprocess.TimeoutExpired:
-        raise BlockRunError(f"{Path(deck).name} took more than {seconds} s") from None
-    log.write_text(result.stdout)
+    deck = Path(deck)
+    log = Path(workdir) / (deck.stem + ".log")
+    text = deck.read_text()
+    notes = []
+    for factor in CEILINGS:
+        run = deck if factor == 1.0 else deck.with_name(f"{deck.stem}_ceiling{factor:g}.sp")
+        if factor != 1.0:
+            run.write_text(with_ceiling(text, factor))
+        try:
+            result = subprocess.run(["ngspice", "-b", str(run)], cwd=workdir, text=True,
+                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=seconds)
+        except subprocess.TimeoutExpired:
+            raise BlockRunError(f"{run.name} took more than {seconds} s") from None
+        log.write_text("".join(notes) + result.stdout)
+        if "timestep too small" not in result.stdout.lower() or factor == CEILINGS[-1]:
+            break
+        notes.append(f"* {run.name} stopped with timestep too small; run again with the step ceiling "
+                     f"times {CEILINGS[CEILINGS.index(factor) + 1]:g}\n")
+        print(notes[-1].strip("* \n"), file=sys.stderr)
     if result.returncode != 0:
-        raise BlockRunError(f"{Path(deck).name}: ngspice exit {result.returncode}, see {log.name}")
-    return check_log(result.stdout.split("\n"), Path(deck).name)
+        raise BlockRunError(f"{run.name}: ngspice exit {result.returncode}, see {log.name}")
+    return check_log(result.stdout.split("\n"), run.name)
 
 
 # A failed gmin stepping that source stepping then completes is no error.

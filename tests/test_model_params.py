@@ -399,3 +399,72 @@ def test_stepping_that_recovers_is_no_error():
     assert mp.check_log(recovered, "deck")
     with pytest.raises(BlockRunError):
         mp.check_log(recovered + ["doAnalyses: Too many iterations without convergence"], "deck")
+
+
+# tighter step ceiling for a rerun
+
+def test_ceiling_from_the_print_step():
+    assert mp.with_ceiling("tran 10n 3950n", 0.9) == "tran 10n 3950n 0 9e-09"
+
+
+def test_ceiling_from_the_run_length_when_shorter():
+    assert mp.with_ceiling(".tran 1u 20u", 0.5) == ".tran 1u 20u 0 2e-07"
+
+
+def test_given_ceiling_scaled_and_uic_kept():
+    assert mp.with_ceiling("tran 1n 16.8u 0 0.8n uic", 0.8) == "tran 1n 16.8u 0 6.4e-10 uic"
+
+
+def test_ceiling_factor_one_leaves_the_deck():
+    assert mp.with_ceiling("tran 1n 5u", 1.0) == "tran 1n 5u"
+
+
+@pytest.mark.parametrize("deck", ["tran 1n", "tran 1n 5x", "r1 a b 1k"])
+def test_unreadable_or_missing_transient_fails(deck):
+    with pytest.raises(BlockRunError):
+        mp.with_ceiling(deck, 0.9)
+
+
+class FakeRun:
+    def __init__(self, outputs):
+        self.outputs = list(outputs)
+        self.decks = []
+
+    def __call__(self, argv, **kwargs):
+        self.decks.append(Path(argv[-1]).name)
+        text = self.outputs.pop(0)
+        return type("Result", (), {"stdout": text, "returncode": 0})()
+
+
+STOPPED = "doAnalyses: TRAN:  Timestep too small; time = 2.7e-06\ntran simulation(s) aborted\n"
+
+
+def test_stopped_run_is_made_again_with_a_tighter_ceiling(tmp_path, monkeypatch):
+    deck = tmp_path / "core.sp"
+    deck.write_text("* core\n.control\ntran 10n 3950n\n.endc\n")
+    fake = FakeRun([STOPPED, "@@ done 1\n"])
+    monkeypatch.setattr(mp.subprocess, "run", fake)
+    lines = mp.ngspice(deck, tmp_path)
+    assert fake.decks == ["core.sp", "core_ceiling0.9.sp"]
+    assert "tran 10n 3950n 0 9e-09" in (tmp_path / "core_ceiling0.9.sp").read_text()
+    assert "@@ done 1" in lines
+    assert "run again with the step ceiling times 0.9" in (tmp_path / "core.log").read_text()
+
+
+def test_run_that_stops_at_every_ceiling_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "core.sp"
+    deck.write_text("tran 10n 3950n\n")
+    fake = FakeRun([STOPPED] * 3)
+    monkeypatch.setattr(mp.subprocess, "run", fake)
+    with pytest.raises(BlockRunError, match="Timestep too small"):
+        mp.ngspice(deck, tmp_path)
+    assert fake.decks == ["core.sp", "core_ceiling0.9.sp", "core_ceiling0.8.sp"]
+
+
+def test_clean_run_is_made_once(tmp_path, monkeypatch):
+    deck = tmp_path / "core.sp"
+    deck.write_text("tran 10n 3950n\n")
+    fake = FakeRun(["@@ done 1\n"])
+    monkeypatch.setattr(mp.subprocess, "run", fake)
+    mp.ngspice(deck, tmp_path)
+    assert fake.decks == ["core.sp"]
