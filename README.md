@@ -131,10 +131,21 @@ output nets carry the drawn wiring.
 
 The system bench runs the controller as 38 kit flops, all clocked every
 cycle, because ngspice stops the deck with "timestep too small" after a NaN
-at clock edges of gated kit cells (doc/failures.rst, Whole converter). The
-sparse solver with a 0.8 ns ceiling runs it to the end for this netlist
-only, and any change to the controller, the analog cells or the deck needs
-the system bench rerun.
+at clock edges of gated kit cells (doc/failures.rst, Whole converter). With
+the present comparator the sparse solver with a 1 ns ceiling runs it to the
+end, and any change to the controller, the analog cells or the deck needs
+the system bench rerun. The same kind of stop, with a NaN on the idle
+comparator's tail, can hit the block runs of the model and the converter
+decks, so the command benches make a run that stops that way again with the
+step ceiling times 0.9 and then 0.8, and say so in their logs.
+
+Each converter bench simulates the controller in one of these forms:
+
+| Bench | Controller |
+|---|---|
+| transfer, sine, trimmed | rtl/kotsar_ctrl.sv through d_cosim (Verilator), signals through kit buffers |
+| system | the RTL mapped to kit cells by flow/synth.tcl, simulated as transistors |
+| model, and the model half of transfer, sine and trimmed | rtl/kotsar_ctrl.sv inside model/kotsar.sv (Icarus) |
 
 The crossings of the specification's ranges are in doc/crossings.rst
 (`make crossings`, run once outside CI). Every block worked at every
