@@ -384,6 +384,15 @@ Clock gates in the kit-cell controller
   with the decision low. All 38 flops are clocked every cycle, against 10 in
   the Gray-count controller, which costs about 3.5 uW more at 4 MHz (28 more flops at about 0.13 uW each).
 
+Late-decision test read the comparator too early
+  The first run of the logic bench on the RTL (tb/logic/logic_bench.sv)
+  failed 8 of its checks, all in the late-decision test. The test took the
+  value to turn over at the rising comparator clock, where the model's
+  nonblocking assignment has not yet updated comp_p, so every bit whose
+  decision differed from the bit before was reported as a turn-over that
+  missed its edge. The test now reads comp_p at the moment it forces it, and
+  the same run gives no failure.
+
 Whole converter
 ---------------
 

@@ -9,10 +9,11 @@
 // mode plus a Gaussian noise draw. While held, each plate drifts with the off
 // switch's leakage and follows the moving input through its drain-source
 // capacitance. Every number comes from a parameter file written by the block
-// runs (+kotsar_params=FILE). +kotsar_seed=N seeds the noise,
-// +kotsar_source_ohm=R adds the driver's source resistance to the switch and
-// +kotsar_sample_delay_ns=T delays the opening by the clock-to-sample delay
-// of the controller that drives the macro.
+// runs (+kotsar_params=FILE). +kotsar_seed=N seeds the noise and
+// +kotsar_no_noise leaves it out, +kotsar_source_ohm=R adds the driver's
+// source resistance to the switch and +kotsar_sample_delay_ns=T delays the
+// opening by the clock-to-sample delay of the controller that drives the
+// macro.
 `timescale 1ns / 1ps
 
 module kotsar (
@@ -58,6 +59,7 @@ module kotsar (
   real source_ohm;
   real sample_delay_ns;
   int  seed;
+  bit  noiseless;
 
   real ctop_p, ctop_n;
 
@@ -115,6 +117,7 @@ module kotsar (
 
     if (!$value$plusargs("kotsar_params=%s", path)) $fatal(1, "kotsar: no +kotsar_params=FILE");
     if (!$value$plusargs("kotsar_seed=%d", seed)) seed = 1;
+    noiseless = $test$plusargs("kotsar_no_noise");
     if (!$value$plusargs("kotsar_source_ohm=%f", source_ohm)) source_ohm = 0.0;
     if (!$value$plusargs("kotsar_sample_delay_ns=%f", sample_delay_ns)) sample_delay_ns = 0.0;
     for (int k = 0; k < Bits; k++) begin
@@ -312,7 +315,7 @@ module kotsar (
     real common_mode, trip_mv, noise_mv;
     common_mode = (top_p() + top_n()) / 2;
     trip_mv = at_common_mode(0, common_mode) + (real'(trim) - 15.5) * at_common_mode(1, common_mode);
-    noise_mv = noise_uv * 1e-3 * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    noise_mv = noiseless ? 0.0 : noise_uv * 1e-3 * $dist_normal(seed, 0, 1000000) / 1.0e6;
     last_difference_mv = (top_p() - top_n()) * 1e3;
     last_trip_mv = trip_mv;
     last_noise_mv = noise_mv;
