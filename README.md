@@ -192,6 +192,8 @@ python3 tb/model.py --params model/params_tt.txt --workdir build/model/tt
 | +kotsar_params=FILE | parameter file (required) |
 | +kotsar_seed=N | seed of the comparator noise, 1 by default |
 | +kotsar_source_ohm=R | source resistance of the driver, added to the switch's, 0 by default |
+| +kotsar_sample_delay_ns=T | delay from the clock edge to the sample pin's fall in the controller that drives the macro, 0 by default |
+| +kotsar_no_noise | comparator without its noise draw, for checks against a reference search |
 
 The production trim is the task in model/kotsar_trim.sv, included into the
 tester's module. It shorts the inputs at vref/2 and makes one conversion for
