@@ -574,3 +574,18 @@ Looser time-step tolerance moved a bend point
   sampled point at zero input moved by 0.058 LSB and the bend residual read
   0.058 LSB against 0.005 LSB with the default. The transient keeps the
   default trtol.
+
+Controller flow
+---------------
+
+Output delay of comp_clk
+  The first constraint file put an output delay of 245 ns on comp_clk
+  against the falling edge of clk, so that its rise had to come within 5 ns
+  of that edge. The first run of flow/flow.sh then gave -121.22 ns of setup
+  slack at slow, because the path from the compare flop starts at the rising
+  edge and was held to the same edge, 120 ns before its own launch. comp_clk
+  now has an output delay of -4.6 ns on the falling edge, which holds the
+  compare path and the clock's own path to 4.6 ns past that edge, and a
+  zero-cycle multicycle path lets the clock's path be captured by the edge
+  that launches it. The worst setup slack is then 4.055 ns, on that clock
+  path at slow (the flow bench, `signoff sim signoff/kotsar.toml flow`).
