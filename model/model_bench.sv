@@ -123,6 +123,11 @@ module model_bench;
       mode = ModeFile;
     end else if ($value$plusargs("tone_amplitude=%f", amplitude)) begin
       if (!$value$plusargs("tone_frequency=%f", frequency)) $fatal(1, "model_bench: no +tone_frequency=HZ");
+      // A slow tone for a long record may be computed less often. The step
+      // must divide the 4 us conversion so every sample is shifted alike.
+      if ($value$plusargs("tone_step_ns=%f", drive_ns))
+        if (drive_ns <= 0.0 || 4000.0 / drive_ns != $floor(4000.0 / drive_ns))
+          $fatal(1, "model_bench: +tone_step_ns=%f does not divide the 4000 ns conversion", drive_ns);
       @(posedge valid);
       tone_start = $realtime;
       mode = ModeTone;

@@ -55,11 +55,11 @@ def compile_model(workdir):
     return target
 
 
-def run_model(vvp, params_path, codes_path, conversions, seed, *plusargs):
+def run_model(vvp, params_path, codes_path, conversions, seed, *plusargs, timeout=600):
     """Runs the model bench; returns what it printed as name = value and the codes it wrote."""
     command = ["vvp", "-n", str(vvp), f"+kotsar_params={params_path}", f"+kotsar_seed={seed}",
                f"+codes={codes_path}", f"+conversions={conversions}", *plusargs]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    result = subprocess.run(command, capture_output=True, text=True, timeout=timeout)
     output = result.stdout + result.stderr
     if result.returncode != 0 or "FATAL" in output or "ERROR" in output:
         raise ModelError(f"the model run failed:\n{output}")
