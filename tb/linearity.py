@@ -115,6 +115,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
+    # taken before the run, which can outlast edits to the worktree
+    made = f"commit {commit()}, {datetime.date.today().isoformat()}"
     try:
         if args.params:
             found, frequency, amplitude = run_sine(Path(args.params).resolve(), out.parent, args.conversions)
@@ -128,8 +130,7 @@ def main(argv=None):
     except (LinearityError, model.ModelError, model_params.BlockRunError, OSError) as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
-    label = (f"model, {args.corner or 'corner not given'}, {len(found)} conversions, {stimulus}, "
-             f"commit {commit()}, {datetime.date.today().isoformat()}")
+    label = f"model, {args.corner or 'corner not given'}, {len(found)} conversions, {stimulus}, {made}"
     write_table(out, dnl, inl, label)
     inl_code, inl_peak = peak(inl)
     dnl_code, dnl_peak = peak(dnl)
