@@ -574,3 +574,19 @@ Looser time-step tolerance moved a bend point
   sampled point at zero input moved by 0.058 LSB and the bend residual read
   0.058 LSB against 0.005 LSB with the default. The transient keeps the
   default trtol.
+
+Model linearity
+---------------
+
+Near-missing codes at fast from hold leakage
+  The code density test of the model (`make model-linearity`, 262144
+  conversions, nominal parameters, commit cee6471) reads a peak DNL of
+  -0.08 LSB at tt but -0.87 LSB at fast (code 63), with the widest errors
+  at the codes that follow 31, 63, 127, 895, 959 and 991 and an INL that
+  saws at 64-code steps up to -0.66 LSB. The cause is the off switch's
+  leakage at 85 C while the plates are held near the rails. With every
+  leak entry of model/params_fast.txt set to zero, a record of 65536
+  conversions reads -0.20 LSB of DNL and -0.32 LSB of INL, where the
+  unchanged parameters read -0.92 and -0.66 LSB. This is the full-scale
+  droop of the sampler rows, so it closes when they do, and no change
+  was made for it.

@@ -140,7 +140,7 @@ def main(argv=None):
     print(f"peak_inl_code = {inl_code}")
     print(f"peak_dnl_lsb = {dnl_peak:.4f}")
     print(f"peak_dnl_code = {dnl_code}")
-    print(f"missing_codes = {int(np.sum(dnl <= -0.9))}")
+    print(f"missing_codes = {int(np.sum(histogram(found)[1:-1] == 0))}")
     return 0
 
 
