@@ -581,9 +581,9 @@ Model linearity
 Near-missing codes at fast from hold leakage
   The code density test of the model (`make model-linearity`, 262144
   conversions, nominal parameters, commit cee6471) reads a peak DNL of
-  -0.08 LSB at tt but -0.87 LSB at fast (code 63), with the widest errors
-  at the codes that follow 31, 63, 127, 895, 959 and 991 and an INL that
-  saws at 64-code steps up to -0.66 LSB. The cause is the off switch's
+  -0.08 LSB at tt but -0.87 LSB at fast (code 63). Codes 31, 63, 127, 896
+  and 960 are the narrowest, and the INL saws at 64-code steps up to
+  -0.66 LSB. The cause is the off switch's
   leakage at 85 C while the plates are held near the rails. With every
   leak entry of model/params_fast.txt set to zero, a record of 65536
   conversions reads -0.20 LSB of DNL and -0.32 LSB of INL, where the
