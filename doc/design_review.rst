@@ -231,8 +231,14 @@ E1 to E6 are its findings.
        bench alone ran 32 minutes and started 5.3 minutes in, behind the
        trim and decision samples.
      - high
-     - CI_TIME_FIX
-     - CI_TIME_RUN
+     - The two configurations run side by side in .ci/run, the
+       comparator's on two cores, and the system bench runs at a 1 ns step
+       ceiling, the fastest of eight settings of which four ran to the end.
+       The system bench still takes 27 minutes and the locked rows' runs
+       go ahead of it, so CI took 36.2 minutes (commit 0b55dac) and
+       ci_time stands in the pending list with the times and attempts.
+     - `time .ci/run` on a fresh clone with an empty HOME; the README's
+       run table gives each bench's time.
    * - E2
      - The trimmed bench as planned would apply the trim word to a
        comparator with another mismatch draw than the one it was found on,

@@ -635,6 +635,23 @@ Output delay of comp_clk
   that launches it. The worst setup slack is then 4.055 ns, on that clock
   path at slow (the flow bench, `signoff sim signoff/kotsar.toml flow`).
 
+Power of the routed controller
+  The flow's typical-Liberty power of the routed controller, 12.8 uW with
+  3.3 uW in its clock tree, was above what the system bench gives for the
+  whole macro, because the system bench simulates the mapped netlist of
+  flow/synth.tcl, which has no clock tree and none of the flow's buffers
+  (126 cells against 214). flow/routed_spice.tcl now writes the routed
+  netlist as kit cells, and tb/controller_power.sp runs the controller
+  alone at tt over the second conversion after reset, with its loads on
+  another supply. It draws 7.37 uW routed and 4.64 uW mapped (the same deck
+  with either netlist, ngspice outside CI), so the macro with the routed
+  controller comes to about 6.92 - 4.64 + 7.37 = 9.65 uW before any wire
+  load, against the 10 uW limit. The routed deck stopped with "timestep too
+  small" at a 1 ns ceiling (0.38 us) and at 0.8 ns (5.38 us), and with a
+  1e12 ohm shunt at 8.38 us, and ran to the end at 0.9 ns, which the deck
+  keeps. The system bench still runs the mapped netlist, because the routed
+  one adds 88 cells to its 27 minutes and to its risk of the same stops.
+
 Model linearity
 ---------------
 

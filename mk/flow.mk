@@ -23,3 +23,14 @@ build/flow/kotsar_ctrl_routed.v: $(FLOW_INPUTS)
 	  > $(FLOW_REPORTS)/6_power_typ.rpt 2>&1 \
 	  || { cat $(FLOW_REPORTS)/6_power_typ.rpt; echo "OpenSTA failed on the routed netlist"; exit 1; }
 	cp $(FLOW_RESULTS)/6_final.v $@
+
+# The routed controller as kit cells, and its power at tt, outside CI. The
+# system bench still simulates the mapped netlist of flow/synth.tcl.
+.PHONY: controller-power
+build/ctrl/kotsar_ctrl_routed.spice: build/flow/kotsar_ctrl_routed.v build/ctrl/kotsar_ctrl_cells.spice flow/routed_spice.tcl
+	yosys -q -l build/ctrl/routed_spice.log -c flow/routed_spice.tcl
+
+controller-power:
+	$(MAKE) --no-print-directory routed
+	$(MAKE) --no-print-directory build/ctrl/kotsar_ctrl_routed.spice
+	signoff sim signoff/kotsar.toml controller_power --corner tt -j 1

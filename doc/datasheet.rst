@@ -1,0 +1,513 @@
+kotsar datasheet
+================
+
+kotsar is a 10-bit, 250 kS/s, fully differential successive-approximation
+ADC, delivered as a hard macro for IHP SG13G2. It runs from one 1.2 V supply
+and a 1.0 V reference and is meant to stay on in the sensor hub of a
+battery-powered device, so the whole macro is held under 10 uW at
+typical (6.92 uW with the mapped controller, about 9.65 uW with the routed
+one, see Power).
+
+The inputs are sampled on the top plates of two binary capacitor arrays
+through bootstrapped switches. The first comparison is made with no
+switching, and every later bit discharges one capacitor on the side that
+compared higher, which is the monotonic switching of "A 10-bit 50-MS/s SAR
+ADC With a Monotonic Capacitor Switching Procedure" (Section II). The
+comparator's common mode therefore walks from 0.5 V down toward ground
+during a conversion, so the comparator is a double-tail stage with a PMOS
+input pair kept in weak inversion. A 5-bit capacitive trim on its first
+stage takes out its offset, and the trim word is a pin, set once at test.
+
+Block diagram
+-------------
+
+::
+
+   vinp -[sampler]-+- topp -- 512 Cu (cdac) -- bp[8:0] -[driver x9]-+
+                   |                                                 | dp[8:0]
+                   +--------------+                                  |
+                     [comparator, trim, SR latch] -- comp_p --> [controller] --> code[9:0], valid
+                   +--------------+   ^ comp_clk    ^ trim[4:0]      | sample, comp_clk
+   vinn -[sampler]-+- topn -- 512 Cu (cdac) -- bn[8:0] -[driver x9]-+ dn[8:0]
+
+A conversion takes 16 cycles of the 4 MHz clock. The samplers track for six
+cycles while every bottom plate sits at vref. In each of the next ten cycles
+the DAC settles in the high half of the clock and the comparator decides in
+the low half. The code is loaded and valid pulses for one cycle on the edge
+that starts the next conversion, so a code is ready 4 us after its sampling
+instant and is held for a whole conversion.
+
+After reset the samplers stay off for one whole conversion while their boot
+capacitors charge, and the first valid code comes from the conversion after
+that. No code is lost afterwards.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Direction
+     - Description
+   * - vinp, vinn
+     - analog in
+     - 0 to 1 V each about a 0.5 V common mode
+   * - vref
+     - reference in
+     - 1.0 V, drawn as charge by the DAC
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V, shared by the analog blocks and the controller
+   * - clk
+     - in
+     - 4 MHz, 16 cycles a conversion
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - trim[4:0]
+     - in
+     - comparator offset trim, offset binary, 16 at mid
+   * - code[9:0]
+     - out
+     - result, offset binary, 512 at zero differential input
+   * - valid
+     - out
+     - high for one clock cycle when code is loaded
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typical
+     - Max
+     - Unit
+   * - Supply (vdd)
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Reference (vref)
+     -
+     - 1.0
+     -
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Input common mode
+     - 0.48
+     - 0.5
+     - 0.52
+     - V
+   * - Clock
+     -
+     - 4
+     -
+     - MHz
+
+The top-plate parasitic scales every DAC step by G = Ctot/(Ctot + Cp), so
+the full scale is plus or minus G times vref, about 0.98 V differential
+(G = 0.980 at tt in the model bench). Test tones in this sheet are
+set at -0.5 dBFS of that range.
+
+Performance
+-----------
+
+Every figure below comes from the CI run of commit 0b55dac on a fresh clone
+(`signoff run signoff/kotsar.toml` and `signoff/comparator.toml`), except
+where a model run is named. The corners are tt (1.2 V, 27 C), slow (ss,
+1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
+A range over several values is given where the row has mismatch samples or
+common modes. The source column says what was simulated:
+
+- extracted: the comparator from its drawn layout, the sampler, DACs and
+  drivers from their schematics with estimated wire loads, and the
+  controller through d_cosim, with every signal through kit cells;
+- whole macro: as extracted, with the controller as kit cells simulated as
+  transistors;
+- schematic: the block alone from its schematic;
+- model: the real-number model with parameters from block runs at the same
+  corner and sample;
+- RTL, routed: the controller in Icarus, or its routed netlist.
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+   :widths: 20 14 14 14 14 24
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+   * - dc_linearity
+     - at most 1.5 LSB
+     - 0.41
+     - 0.45
+     - 0.73
+     - extracted, 8 inputs
+   * - conversion
+     - at most 2 LSB
+     - 0.35
+     - 0.43
+     - 0.75
+     - extracted, near-Nyquist sine
+   * - conversion_typical
+     - at most 2 LSB
+     - 0.35
+     -
+     -
+     - whole macro
+   * - power
+     - at most 10 uW
+     - 6.92
+     -
+     -
+     - whole macro
+   * - decision_time (ns)
+     - at most 50
+     - 12.5 to 15.5
+     - 21.5 to 32.0
+     - 8.5 to 9.7
+     - extracted, 0 to 0.5 V common mode
+   * - offset_trimmed (mV)
+     - within 1.2
+     - -0.37 to 0.39
+     - -0.36 to 0.36
+     - -0.52 to 0.55
+     - extracted, 20 samples
+   * - offset_untrimmed (mV)
+     - printed
+     - -4.19 to 3.24
+     - -3.75 to 3.32
+     - -5.06 to 3.39
+     - extracted, 20 samples
+   * - trim_code (codes)
+     - at most 1
+     - 0 to 1
+     -
+     -
+     - model task, then extracted, 5 samples
+   * - sndr (dB)
+     - at least 58
+     - 59.9 to 60.8
+     - 60.4 to 61.1
+     - 57.6 to 58.6, missed
+     - model, 8 samples
+   * - sndr_stretch (dB)
+     - at least 60
+     - as sndr
+     - as sndr
+     - as sndr
+     - model, 8 samples
+   * - model_agreement
+     - at most 2 LSB
+     - 1
+     - 1
+     - 1
+     - extracted and model
+   * - logic_bench
+     - 0 failures
+     - 0
+     -
+     -
+     - RTL in the model
+   * - logic_reset
+     - 0 unknown outputs
+     - 0
+     -
+     -
+     - RTL
+   * - logic_routed
+     - 0 violations
+     - 0
+     -
+     -
+     - routed
+   * - logic_setup_slack (ns)
+     - at least 0
+     - 4.055 (at slow)
+     -
+     -
+     - routed, 5% derate
+   * - logic_hold_slack (ns)
+     - at least 0
+     - 0.127 (at fast)
+     -
+     -
+     - routed, 5% derate
+
+.. list-table:: Block figures
+   :header-rows: 1
+   :widths: 22 16 14 14 14 20
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Source
+   * - sampler_bend (LSB)
+     - at most 0.25
+     - 0.16
+     - 0.10
+     - 0.15
+     - schematic
+   * - sampler_droop_full (LSB)
+     - at most 0.25
+     - 0.006
+     - 0.0006
+     - 0.56, missed
+     - schematic
+   * - sampler_droop_swing (LSB)
+     - at most 0.25
+     - 0.033
+     - 0.007
+     - 2.18, missed
+     - schematic
+   * - sampler_ron (ohm)
+     - at most 500
+     - 296
+     - 423
+     - 267
+     - schematic
+   * - sampler_ron_variation (%)
+     - at most 30
+     - 17.8
+     - 33.1, missed
+     - 22.9
+     - schematic
+   * - sampler_stress_ratio
+     - at most 1.05 of vdd
+     - 1.035
+     - 1.045
+     - 1.033
+     - schematic
+   * - dac_settling (ns)
+     - at most 100
+     - 5.3
+     - 10.2
+     - 6.1
+     - schematic
+   * - trim_step_cm500 (mV)
+     - 0.7 to 1.1
+     - 0.69 to 1.07, missed
+     - 0.54 to 0.81, missed
+     - 0.81 to 1.26, missed
+     - extracted, 20 samples
+   * - trim_step_cm0 (mV)
+     - 0.7 to 1.1
+     - 0.68 to 1.05, missed
+     - 0.56 to 0.86, missed
+     - 0.79 to 1.24, missed
+     - extracted, 20 samples
+   * - trim_step_spread (%)
+     - at most 10
+     - 1.8 to 6.7
+     - 2.3 to 8.1
+     - 1.5 to 6.4
+     - extracted, 20 samples
+   * - offset_cm_shift (mV)
+     - at most 1
+     - up to 0.14
+     - up to 0.14
+     - up to 0.10
+     - extracted, 20 samples
+   * - comparator_noise (uV rms)
+     - at most 300
+     - 184
+     - 148
+     - 243
+     - estimate from .noise
+   * - sine_model_agreement (LSB)
+     - at most 2
+     - 0
+     - 1
+     - 1
+     - extracted and model
+   * - transfer_hd3 (dBc)
+     - printed
+     - -77.4
+     - -71.6
+     - -69.7
+     - extracted
+
+The comparator noise is an estimate, because ngspice has no periodic noise
+analysis. The block run takes .noise with the clock high, fp and fn held at
+their level halfway through the integration and the latch held precharged,
+weights the input-referred density by sinc^2(pi f T_int) of the measured
+integration time, and integrates it from 100 Hz to 10 GHz.
+
+The transistor codes of the transfer against the model's at the same
+inputs, and the decision time over common mode, from the same CI run:
+
+.. image:: plots/transfer_codes.png
+
+.. image:: plots/decision_time.png
+
+Offset before and after trim, 20 mismatch samples at each corner:
+
+.. image:: plots/trim_offset.png
+
+The model's spectrum at fast, the corner with the lowest SNDR, with the
+nominal parameter set (`tb/model.py --params model/params_fast.txt`, SNDR
+58.5 dB, SFDR 67.0 dB):
+
+.. image:: plots/model_spectrum.png
+
+Linearity from a long record
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The code density test of the model runs outside CI (`make
+model-linearity`), with a coherent sine of 7 periods over 262144
+conversions at 1.015 times the converter's range, after the trim task.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak INL
+     - Peak DNL
+     - Missing codes
+     - Run
+   * - tt
+     - +0.30 LSB (code 182)
+     - -0.08 LSB (code 465)
+     - 0
+     - model, nominal parameters, commit cee6471
+   * - fast
+     - -0.66 LSB (code 32)
+     - -0.87 LSB (code 63)
+     - 0
+     - model, nominal parameters, commit cee6471
+
+.. image:: plots/model_linearity_tt.png
+
+.. image:: plots/model_linearity_fast.png
+
+At fast the narrow codes sit at 31, 63, 127, 896 and 960 and the INL saws
+in steps of 64 codes. They come from the off switch's leakage at 85 C while
+the plates are held near the rails, the same effect as the sampler's droop
+rows.
+
+Power
+-----
+
+.. list-table:: Power at tt, 250 kS/s (whole macro, CI run of commit 0b55dac)
+   :header-rows: 1
+
+   * - Part
+     - Power
+   * - vdd: samplers, drivers, comparator, controller and interface buffers
+     - 6.46 uW
+   * - vref: DAC charge
+     - 0.46 uW
+   * - total
+     - 6.92 uW
+
+The extracted comparator takes 320 to 520 fJ a decision, about 1 uW of the
+vdd share. The controller in the whole-macro run is the RTL mapped to 126
+kit cells without a clock tree. The routed controller has 214 cells with
+its clock tree and buffers. Simulated alone as transistors at tt over a
+conversion, it draws 7.37 uW against 4.64 uW for the mapped one (same
+deck, run outside CI, wiring not extracted), so the macro with the drawn
+controller comes to about 9.65 uW before wire loads. OpenSTA with the
+typical Liberty puts the routed controller at 12.8 uW (flops 8.6 uW, clock
+tree 3.3 uW).
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Part
+     - Area
+     - Basis
+   * - comparator with trim bank and latch
+     - 4308 um^2
+     - drawn layout (comparator.area_um2)
+   * - controller
+     - 3531 um^2 of cells, 18807 um^2 of die
+     - routed by the stock flow at 30% utilisation
+   * - two DACs, 512 units a side
+     - about 6920 um^2
+     - estimate: 2 x 2 um MIM units at a 2.6 um pitch (MIM.b), 4096 um^2 of MIM alone, no routing
+   * - two samplers
+     - about 420 um^2
+     - estimate: MIM area of the boot and gate capacitors, 417 um^2, plus small devices
+   * - drivers and interface buffers
+     - about 200 um^2
+     - estimate: 22 kit buffers (163 um^2) and 18 driver inverters
+
+Only the comparator and the controller are drawn. The other figures are
+estimates from device areas and leave out wiring and spacing between
+blocks.
+
+Trim
+----
+
+The trim word moves the comparator's trip point by about 0.9 mV a step at
+tt, with words 15 and 16 half a step either side of the untrimmed offset.
+The production trim is the task in model/kotsar_trim.sv. With both inputs
+tied to vref/2 it makes one conversion for each trim bit, from the MSB
+down, and keeps the bit when the code is 512 or more, so five conversions
+(20 us) find the word. The word is written to the trim pins and stays
+there. On transistors the word the task finds on the model leaves the code
+within one code of 512 in the trimmed bench (5 samples at tt). The range of
+15.5 steps covers the largest untrimmed offset of every sample with at
+least 5.7 mV to spare.
+
+Model
+-----
+
+model/kotsar.sv is the converter for chip simulation, with the macro's pins
+and vinp, vinn and vref as real ports. It runs the controller's RTL inside,
+so it makes the macro's own sequence, and carries the unit capacitors'
+mismatch, the top-plate gain loss, the sampler's on-resistance and bend,
+droop and feedthrough in hold, and the comparator's offset, trim step and
+noise estimate at the present common mode. Every parameter is read from a
+file. The nominal sets for tt, slow and fast are in model/params_*.txt:
+
+::
+
+   iverilog -g2012 -o kotsar.vvp rtl/kotsar_ctrl.sv model/kotsar.sv your_bench.sv
+   vvp kotsar.vvp +kotsar_params=model/params_tt.txt +kotsar_seed=1
+
+or, for the tone of this sheet, `python3 tb/model.py --params
+model/params_tt.txt --workdir build/model/tt`. On the converter benches the
+model agrees with the transistors within 1 code at every corner.
+
+Known limits
+------------
+
+These rows miss the specification's limits, each after the attempts kept
+in the design's failure notes, and stand in the pending list of the
+sign-off:
+
+- The held top plates droop at fast (85 C), 0.56 LSB with the DAC walking
+  the plates and 2.18 LSB with the input swung to the opposite full scale
+  during hold, against 0.25 LSB, through the off switch's leakage. This is
+  what holds SNDR at fast to 57.6 to 58.6 dB over 8 samples (model, third
+  harmonic -64 to -68 dBc), against 58 dB, and narrows codes near the rails
+  (DNL -0.87 LSB).
+- The switch's on-resistance varies by 33.1% over 0 to 1 V at slow,
+  against 30%.
+- The trim step follows kT/q of the weak-inversion pair, so it runs from
+  0.54 mV at slow to 1.26 mV at fast over the samples, against 0.7 to
+  1.1 mV. Offset after trim stays within 0.55 mV at every corner.
+- The power row is judged with the controller mapped to kit cells without
+  its clock tree. With the routed controller the macro comes to about
+  9.65 uW at tt before wire loads, within 4% of the 10 uW limit. The 38
+  flops are clocked every cycle, because clock gates stopped the transistor
+  runs of the controller in ngspice, and they take most of it.
+- The sign-off run takes longer than its 30-minute aim in CI.

@@ -68,7 +68,7 @@ full-scale test tones are set at -0.5 dBFS of the measured range.
 
 ## Results
 
-Every figure below was made by the `.ci/run` of commit 150060f on a fresh
+Every figure below was made by the `.ci/run` of commit 0b55dac on a fresh
 clone with an empty HOME on 2026-12-25, that is by `signoff run` of
 signoff/kotsar.toml and signoff/comparator.toml; the per-corner values are
 from build/signoff/kotsar/spec/values.csv. The comparator is simulated from
@@ -76,21 +76,27 @@ its extracted layout in every bench that uses it, and the sampler, DACs,
 drivers and kit cells from their schematics. signoff labels such a figure
 "met on the schematic", because kind models does not tell the two apart.
 The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, passives wcs) and
-fast (ff, 1.32 V, 85 C, passives bcs).
+fast (ff, 1.32 V, 85 C, passives bcs). doc/datasheet.rst gives the same
+figures for an integrator, with the plots.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| dc_linearity | at most 1.5 LSB | 0.41 | 0.45 | 0.61 | transfer |
-| conversion | at most 2 LSB | 0.35 | 0.43 | 0.63 | sine |
+| dc_linearity | at most 1.5 LSB | 0.41 | 0.45 | 0.73 | transfer |
+| conversion | at most 2 LSB | 0.35 | 0.43 | 0.75 | sine |
 | conversion_typical | at most 2 LSB | 0.35 (fitted gain 1.022) | | | system |
 | power | at most 10 uW | 6.92 (VDD 6.46, VREF 0.46) | | | system |
-| decision_time | at most 50 ns | 12.6 to 15.6 | 21.6 to 32.1 | 8.7 to 9.9 | decision, over 0, 0.25 and 0.5 V |
-| offset_trimmed | within 1.2 mV | -0.33 to 0.48 | -0.30 to 0.36 | -0.54 to 0.47 | trim, 20 samples |
-| offset_untrimmed | printed | -2.48 to 5.00 | -2.00 to 4.25 | -2.96 to 6.96 | trim, 20 samples (mV) |
-| trim_code | at most 1 code | not run | | | waits for the tester task |
-| sndr, sndr_stretch | at least 58 dB, 60 dB | not run | | | waits for the model |
-| model_agreement | at most 2 LSB | not run | | | waits for the model |
-| logic rows | | not run | | | wait for the logic bench and flow |
+| decision_time | at most 50 ns | 12.5 to 15.5 | 21.5 to 32.0 | 8.5 to 9.7 | decision, over 0, 0.25 and 0.5 V |
+| offset_trimmed | within 1.2 mV | -0.37 to 0.39 | -0.36 to 0.36 | -0.52 to 0.55 | trim, 20 samples |
+| offset_untrimmed | printed | -4.19 to 3.24 | -3.75 to 3.32 | -5.06 to 3.39 | trim, 20 samples (mV) |
+| trim_code | at most 1 code | 0 to 1 | | | trimmed, 5 samples |
+| sndr | at least 58 dB | 59.9 to 60.8 | 60.4 to 61.1 | 57.6 to 58.6, missed | model, 8 samples |
+| sndr_stretch | at least 60 dB | as sndr | | | model, 8 samples |
+| model_agreement | at most 2 LSB | 1 | 1 | 1 | transfer |
+| logic_bench | 0 | 0 (72 codes checked) | | | logic (RTL) |
+| logic_reset | 0 | 0 | | | reset (RTL) |
+| logic_routed | 0 | 0 | | | flow |
+| logic_setup_slack | at least 0 ns | 4.055 (slow) | | | flow |
+| logic_hold_slack | at least 0 ns | 0.127 (fast) | | | flow |
 
 The rows of our own hold the block targets and the review's findings.
 
@@ -99,26 +105,40 @@ The rows of our own hold the block targets and the review's findings.
 | sampler_bend | at most 0.25 LSB | 0.16 | 0.10 | 0.15 |
 | sampler_droop_mid | at most 0.25 LSB | 0.0002 | 0.0001 | 0.0004 |
 | sampler_droop_full | at most 0.25 LSB | 0.006 | 0.0006 | 0.56, missed |
-| sampler_droop_swing | at most 0.25 LSB | 0.034 | 0.009 | 2.18, missed |
-| sampler_ron | at most 500 ohm | 296 | 412 | 267 |
-| sampler_ron_variation | at most 30% | 16.8 | 27.9 | 20.9 |
+| sampler_droop_swing | at most 0.25 LSB | 0.033 | 0.007 | 2.18, missed |
+| sampler_ron | at most 500 ohm | 296 | 423 | 267 |
+| sampler_ron_variation | at most 30% | 17.8 | 33.1, missed | 22.9 |
 | sampler_stress | at most 1.386 V at fast | | | 1.364 |
-| sampler_stress_ratio | at most 1.05 of VDD | 1.034 | 1.045 | 1.033 |
-| dac_settling | at most 100 ns | 5.3 | 10.1 | 5.0 |
-| decision_trip | within 0.98 mV | 0.57 to 0.62 | 0.40 to 0.45 | 0.80 to 0.82 |
-| trim_step_cm500 | 0.7 to 1.1 mV | 0.73 to 0.99 | 0.62 to 0.77, missed | 0.88 to 1.18, missed |
-| trim_step_cm0 | 0.7 to 1.1 mV | 0.75 to 0.98 | 0.60 to 0.79, missed | 0.86 to 1.16, missed |
-| trim_step_spread | at most 10% | 20.9 on one sample, missed | 20 on one sample, missed | 5.3 |
-| offset_cm_shift | at most 1 mV | 0.22 | 0.22 | 0.23 |
-| transfer_gain, sine_gain | 0.9 to 1.05 | 1.021, 1.021 | 1.020, 1.021 | 1.023, 1.024 |
-| transfer_hd3 | printed | -77.4 dBc | -71.6 dBc | -62.0 dBc |
-| trim_range_margin | printed | 8.1 to 15.2 mV | 5.9 to 11.8 mV | 8.4 to 17.4 mV |
+| sampler_stress_ratio | at most 1.05 of VDD | 1.035 | 1.045 | 1.033 |
+| dac_settling | at most 100 ns | 5.3 | 10.2 | 6.1 |
+| decision_trip | within 0.98 mV | 0.48 to 0.49 | 0.37 to 0.38 | 0.60 to 0.62 |
+| trim_step_cm500 | 0.7 to 1.1 mV | 0.69 to 1.07, missed | 0.54 to 0.81, missed | 0.81 to 1.26, missed |
+| trim_step_cm0 | 0.7 to 1.1 mV | 0.68 to 1.05, missed | 0.56 to 0.86, missed | 0.79 to 1.24, missed |
+| trim_step_spread | at most 10% | 1.8 to 6.7 | 2.3 to 8.1 | 1.5 to 6.4 |
+| offset_cm_shift | at most 1 mV | up to 0.14 | up to 0.14 | up to 0.10 |
+| transfer_gain, sine_gain | 0.9 to 1.05 | 1.021, 1.021 | 1.020, 1.021 | 1.023, 1.023 |
+| transfer_hd3 | printed | -77.4 dBc | -71.6 dBc | -69.7 dBc |
+| trim_range_margin | printed | 8.1 to 15.9 mV | 5.7 to 11.6 mV | 9.8 to 19.2 mV |
 | system_gain | 0.9 to 1.05 | 1.022 | | |
+| sine_model_agreement | at most 2 LSB | 0 | 1 | 1 |
+| sndr_nominal | at least 58 dB | 60.6 | 61.0 | 58.5 |
+| comparator_noise | at most 300 uV (estimate) | 184 | 148 | 243 |
+| logic_bench_routed, logic_reset_routed | 0 | 0, 0 | | |
 
 The missed rows stand in signoff/pending, and doc/failures.rst keeps their
 attempts and the analysis of the trim step, which follows kT/q of the
 weak-inversion input pair. The trim range covers the largest untrimmed
-offset of every sample with at least 5.9 mV to spare.
+offset of every sample with at least 5.7 mV to spare.
+
+The power row is judged on the system bench, whose controller is the
+mapped netlist of flow/synth.tcl (126 kit cells, no clock tree). The routed
+controller has 214 cells. `make controller-power` writes it as kit cells
+(flow/routed_spice.tcl) and runs it alone at tt in tb/controller_power.sp,
+where it draws 7.37 uW against 4.64 uW for the mapped netlist in the same
+deck, so the macro with the drawn controller comes to about 9.65 uW before
+wire loads. OpenSTA with the typical Liberty gives 12.8 uW for the routed
+controller. The system bench does not run the routed netlist yet, so this
+stands open in signoff/pending (power_routed).
 
 The drawn comparator (signoff/comparator.toml, SIGNOFF PASS) is clean in
 the kit's DRC deck, matches its schematic in LVS, and covers 4308 um^2
@@ -185,7 +205,13 @@ params_fast.txt by `make model-params`, so the model runs without ngspice:
 ```
 make model-tone                      # tone at every corner from model/params_*.txt
 python3 tb/model.py --params model/params_tt.txt --workdir build/model/tt
+make model-linearity LINEARITY_CORNER=fast   # code density test, about 16 minutes
+make plots RUN=build/signoff         # datasheet plots from a signoff run
 ```
+
+The code density test runs outside CI, because its 262144 conversions take
+about 16 minutes a corner on one core. The model bench's +tone_step_ns
+plusarg sets the step of its tone for such long records.
 
 | Plusarg | Meaning |
 |---|---|
@@ -212,6 +238,32 @@ run and from the converter deck. ngspice draws mismatch instance by instance
 in netlist order, so the comparator is the first instance in both, and the
 bench fails if the two draws differ.
 
+## Controller
+
+rtl/kotsar_ctrl.sv is checked by two Icarus benches in tb/logic/, each run
+on the RTL and on the routed netlist, and it goes through the kit's stock
+OpenROAD flow.
+
+| Bench | What it checks |
+|---|---|
+| logic | the controller inside the model with the nominal tt parameters and no comparator noise: every code against a reference search written in the bench, 19 DC levels from full scale to full scale and a tone at bin 509, valid once every 16 cycles and never after a conversion that did not track, six tracking cycles with dp and dn low, exactly one of dp[k] and dn[k] per decided bit, reset in mid-conversion and in tracking, and comp_p flipped 0.01 to 1 ns either side of the capture edge |
+| reset | every output bit scanned every 5 ns after reset is first applied, with comp_p unknown until the first comparison; any x or z counts |
+| flow | flow/flow.sh runs ORFS with flow/config.mk and flow/constraint.sdc at the slow and fast Liberty with a 5% derate, and tb/flow.py reads routing DRC and antenna violations and the worst setup and hold slack |
+
+The routed netlist (build/flow/kotsar_ctrl_routed.v, made by `make routed`
+under a lock so that two benches can ask for it at once) runs at gate level
+with the kit's sg13g2_stdcell.v and sg13g2_udp.v. Icarus prints "sorry:
+ifnone with an edge-sensitive path is not supported" for the cells'
+specify blocks and goes on. No SDF is read, so the gate-level runs check
+function and reset with no cell delays, and timing is left to the flow's
+slack rows. `make logic` and `make logic-routed` run both benches outside
+signoff.
+
+The constraints leave the comparator 65 ns after the falling edge for
+comp_p (5 ns of comp_clk, the 50 ns decision limit and 10 ns for the SR
+latch and buffer) and make dp, dn and sample arrive within 25 ns of the
+rising edge, so the DAC keeps its 100 ns before the next comparison.
+
 ## Sign-off
 
 signoff is the sign-off tool of this project and must be installed to run the
@@ -233,6 +285,12 @@ its extracted netlist, the two IHP rules measured by layout/rules.py and
 two planted faults. One leaves a trim unit off the fp bus and is caught by
 LVS. The other enters a longer tail in the schematic and the layout script
 alike, so LVS matches and the decision time at slow catches it.
+signoff/kotsar.toml plants three faults of its own: the sampler's MB gate
+on the wrong node, which overstresses the bootstrap (sampler_stress_ratio),
+bit 4's array of the P side wired to bit 5's bottom plate in
+spice/kotsar.spice, which the model's block runs carry into its SNDR
+(sndr_nominal), and every decision captured one cycle late in the
+controller (logic_bench).
 
 The tests of our own measurement scripts are run by:
 
@@ -256,32 +314,43 @@ copy.
 | Magic | the comparator layout, from layout/comparator.tcl |
 | KLayout and its Python module | DRC through signoff, the rule measurement and the layout picture |
 | Netgen | LVS through signoff |
+| OpenROAD flow scripts (FLOW_HOME), OpenROAD and OpenSTA | the controller placed and routed, its slack and its power at typical |
 | Python 3 with numpy, pytest, klayout | measurement scripts and their tests |
+| matplotlib | doc/plots.py, outside CI (`make plots`) |
 
 The PDK is IHP SG13G2 under PDK_ROOT.
 
 ## Run time
 
-Time of one run of each bench in the `.ci/run` above: up to eight runs at a
-time on eight cores, one ngspice thread a run. The whole `.ci/run` took
-29.1 minutes (1747 s), of which the system bench alone took 23.1; the rest
-ran beside it.
+Times of the `.ci/run` of commit 0b55dac on a fresh clone with an empty
+HOME, on 2026-12-25, on one eight-core machine; times vary from machine to
+machine by a third or more. The two configurations run side by side,
+signoff/kotsar.toml on every core with one ngspice thread a run and
+signoff/comparator.toml on two. The whole `.ci/run` took 36.2 minutes
+(2170 s, 145 minutes of CPU). From minute 19 on, up to six single-thread
+ngspice runs of our own shared the machine with it, while fewer than eight
+of its own runs were left.
 
 | Bench | Runs in `signoff run` | Minutes each |
 |---|---|---|
-| sampler | 3 corners | 1.1 to 1.3 |
+| transfer | 3 corners | 7.9 to 8.7 |
+| trim | 20 samples at 3 corners | 0.17 to 0.69 |
+| decision | 3 corners x 3 common modes | 0.35 to 0.49 |
+| system | tt | 27.0, started 5.2 minutes into the kotsar run |
+| model | 8 samples and the nominal run at 3 corners | 0.52 to 1.30 |
+| trimmed | 5 samples at tt | 2.5 to 2.7 |
+| sine | 3 corners | 6.1 to 7.0 |
+| sampler | 3 corners | 1.4 to 1.8 |
 | dac_settle | 3 corners | under 0.1 |
-| decision | 3 corners x 3 common modes | 0.27 to 0.37 |
-| trim | 20 samples at 3 corners | 0.16 to 0.56 a sample |
-| transfer | 3 corners | 5.7 to 5.8 |
-| sine | 3 corners | 5.7 to 5.9 |
-| system | tt | 23.1 |
-| fault sampler_boot_early | sampler, 3 corners | 73 s for the whole check |
-| comparator.toml | DRC, LVS, decision, rules, 2 faults | under 1 minute of checks |
+| flow | once, two cores | 1.2 |
+| logic, reset and their routed runs | once each | under 0.1 |
+| faults of kotsar.toml | sampler, model and controller faults | 3.0 for the check, after the rows |
+| comparator.toml | DRC, LVS, decision, rules, 2 faults | 2.7 for the rows, 3.9 for the faults |
 
-The comparator's tail-length fault reruns the decision bench at every
-corner and common mode, and with it `signoff run signoff/comparator.toml -j 3`
-took 4.2 minutes on this machine, 190 s of it in the faults.
+signoff starts the runs in the order of the rows, and the locked rows come
+first, so the system bench waits behind the transfer, trim and decision
+runs. It is the longest run and sets the time, so CI stays above its 30
+minutes. signoff/pending lists that as ci_time, with the attempts.
 
 ## Files
 
@@ -290,14 +359,15 @@ took 4.2 minutes on this machine, 190 s of it in the faults.
 | xschem/ | leaf schematics, MOS symbols with junction areas, xschemrc |
 | spice/ | kotsar.spice, the hand-written top above the leaf cells |
 | rtl/ | the conversion controller |
-| flow/ | Yosys script that maps the controller to kit cells |
+| flow/ | flow.sh, config.mk and constraint.sdc for the stock OpenROAD flow, the Yosys script that maps the controller to kit cells for the system bench, and routed_spice.tcl, which writes the routed netlist as kit cells |
 | layout/ | comparator.tcl for Magic, the rule measurement and the layout snapshot |
 | tb/ | ngspice decks, the trim search, the block runs of the model parameters, the model benches and the code, decision and spectrum measurements |
+| tb/logic/ | the controller's self-checking bench, its reset test and their runner |
 | model/ | the real-number model, its testbench, the trim task and the generated parameter sets |
 | tests/ | tests of the measurement scripts, cases/, faults/ |
 | signoff/ | kotsar.toml, comparator.toml, the copied limits, pending |
 | crossings/ | configurations of the crossings, run by `make crossings` |
-| doc/ | design_review.rst, failures.rst, crossings.rst, the layout picture |
+| doc/ | datasheet.rst, design_review.rst, failures.rst, crossings.rst, plots.py and the plots it makes, the layout picture |
 
 Every schematic is an xschem sheet and is edited as one. The comparator's
 trim units are vector instances, so each netlists as its own line with its
