@@ -643,14 +643,18 @@ Power of the routed controller
   (126 cells against 214). flow/routed_spice.tcl now writes the routed
   netlist as kit cells, and tb/controller_power.sp runs the controller
   alone at tt over the second conversion after reset, with its loads on
-  another supply. It draws 7.37 uW routed and 4.64 uW mapped (the same deck
-  with either netlist, ngspice outside CI), so the macro with the routed
+  another supply. It draws 7.37 uW routed (`make controller-power` on
+  commit 41cb21e) and 4.64 uW mapped (the same deck with the mapped netlist,
+  ngspice outside CI), so the macro with the routed
   controller comes to about 6.92 - 4.64 + 7.37 = 9.65 uW before any wire
   load, against the 10 uW limit. The routed deck stopped with "timestep too
   small" at a 1 ns ceiling (0.38 us) and at 0.8 ns (5.38 us), and with a
   1e12 ohm shunt at 8.38 us, and ran to the end at 0.9 ns, which the deck
-  keeps. The system bench still runs the mapped netlist, because the routed
-  one adds 88 cells to its 27 minutes and to its risk of the same stops.
+  keeps. The system deck with the routed netlist in place of the mapped one
+  stopped at 11.63 us on the comparator's tail at a 1 ns ceiling, after 40
+  minutes (`signoff sim` of commit 41cb21e with the include changed). The
+  system bench still runs the mapped netlist, because the routed one adds
+  88 cells to its 27 minutes and meets the same stops.
 
 Model linearity
 ---------------

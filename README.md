@@ -330,6 +330,10 @@ signoff/comparator.toml on two. The whole `.ci/run` took 36.2 minutes
 (2170 s, 145 minutes of CPU). From minute 19 on, up to six single-thread
 ngspice runs of our own shared the machine with it, while fewer than eight
 of its own runs were left.
+The `.ci/run` of commit 41cb21e, which adds the datasheet and the
+controller power deck, was green as well and took 45.1 minutes, with three
+single-thread ngspice runs of our own beside it for the whole run, so its
+time is not the one of record.
 
 | Bench | Runs in `signoff run` | Minutes each |
 |---|---|---|
