@@ -651,8 +651,9 @@ Power of the routed controller
   small" at a 1 ns ceiling (0.38 us) and at 0.8 ns (5.38 us), and with a
   1e12 ohm shunt at 8.38 us, and ran to the end at 0.9 ns, which the deck
   keeps. The system deck with the routed netlist in place of the mapped one
-  stopped at 11.63 us on the comparator's tail at a 1 ns ceiling, after 40
-  minutes (`signoff sim` of commit 41cb21e with the include changed). The
+  stopped on the comparator's tail at 11.63 us with a 1 ns ceiling and at
+  13.63 us with 0.9 ns, after 40 and 50 minutes (`signoff sim` of commit
+  41cb21e with the include changed). The
   system bench still runs the mapped netlist, because the routed one adds
   88 cells to its 27 minutes and meets the same stops.
 
