@@ -166,6 +166,9 @@ Each converter bench simulates the controller in one of these forms:
 | transfer, sine, trimmed | rtl/kotsar_ctrl.sv through d_cosim (Verilator), signals through kit buffers |
 | system | the RTL mapped to kit cells by flow/synth.tcl, simulated as transistors |
 | model, and the model half of transfer, sine and trimmed | rtl/kotsar_ctrl.sv inside model/kotsar.sv (Icarus) |
+| logic, reset | rtl/kotsar_ctrl.sv in Icarus, inside the model for logic |
+| logic_routed, reset_routed | the routed netlist of the flow (build/flow/kotsar_ctrl_routed.v) with the kit's cell models, no delays |
+| controller_power (outside CI) | the routed netlist as kit cells simulated as transistors (flow/routed_spice.tcl) |
 
 The crossings of the specification's ranges are in doc/crossings.rst
 (`make crossings`, run once outside CI). Every block worked at every
