@@ -4,7 +4,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -64,22 +63,12 @@ def shown_delvto(log):
 
 
 def run_deck(kind, paths, workdir, word, finger):
-    text = transistor_deck(kind, paths, word, finger)
+    deck = workdir / f"{kind}.sp"
+    deck.write_text(transistor_deck(kind, paths, word, finger))
     (workdir / ".spiceinit").write_text(model_params.SPICEINIT.format(osdi=paths["osdi"]))
-    notes = ""
-    for factor in model_params.CEILINGS:
-        deck = workdir / (f"{kind}.sp" if factor == 1.0 else f"{kind}_ceiling{factor:g}.sp")
-        deck.write_text(model_params.with_ceiling(text, factor))
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
-        log = notes + result.stdout + result.stderr
-        (workdir / f"{kind}.log").write_text(log)
-        if "timestep too small" not in log.lower() or factor == model_params.CEILINGS[-1]:
-            break
-        next_factor = model_params.CEILINGS[model_params.CEILINGS.index(factor) + 1]
-        notes += f"* {deck.name} stopped with timestep too small; run again with the step ceiling times {next_factor:g}\n"
-        print(notes.splitlines()[-1].strip("* "), file=sys.stderr)
+    run, result, log = model_params.run_with_ceilings(deck, workdir)
     if result.returncode != 0 or re.search(r"^\s*(Error|error):", log, re.MULTILINE) or "simulation(s) aborted" in log:
-        raise RunError(f"ngspice failed on {deck}, see {kind}.log")
+        raise RunError(f"ngspice failed on {run}, see {kind}.log")
     return log
 
 

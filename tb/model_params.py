@@ -522,8 +522,12 @@ def with_ceiling(text, factor):
     return "\n".join(lines)
 
 
-def ngspice(deck, workdir, seconds=300):
-    """Output lines of a batch run of one deck, which must end cleanly."""
+def run_with_ceilings(deck, workdir, seconds=None):
+    """Batch runs of one deck, made again with a tighter ceiling while ngspice stops with "timestep too small".
+
+    Returns the deck run last, its result (both streams in stdout) and the log
+    text, which is also written beside the deck with a line for every rerun.
+    """
     deck = Path(deck)
     log = Path(workdir) / (deck.stem + ".log")
     text = deck.read_text()
@@ -543,8 +547,15 @@ def ngspice(deck, workdir, seconds=300):
         notes.append(f"* {run.name} stopped with timestep too small; run again with the step ceiling "
                      f"times {CEILINGS[CEILINGS.index(factor) + 1]:g}\n")
         print(notes[-1].strip("* \n"), file=sys.stderr)
+    return run, result, "".join(notes) + result.stdout
+
+
+def ngspice(deck, workdir, seconds=300):
+    """Output lines of a batch run of one deck, which must end cleanly."""
+    run, result, _ = run_with_ceilings(deck, workdir, seconds)
+    log = Path(deck).stem + ".log"
     if result.returncode != 0:
-        raise BlockRunError(f"{run.name}: ngspice exit {result.returncode}, see {log.name}")
+        raise BlockRunError(f"{run.name}: ngspice exit {result.returncode}, see {log}")
     return check_log(result.stdout.split("\n"), run.name)
 
 
