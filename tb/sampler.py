@@ -16,6 +16,7 @@ SWEEP_INPUTS = 11
 BITS = 10
 CASES = 5
 TIMING = ("t_step", "t_swing", "t_bit", "d_first", "d_step", "t_first", "t_period", "t_ron")
+READ_AFTER_OPENING = 60e-9
 
 # drain, gate, source and bulk of each sampler device, as nodes of one side
 DEVICES = {
@@ -31,7 +32,7 @@ DEVICES = {
     "MN1": ("boot_g", "sample", "boot_n", "vss"),
     "MN2": ("boot_g", "gate", "boot_n", "vss"),
     "MR": ("gate", "vdd", "gate_mid", "vss"),
-    "MD": ("gate_mid", "sample_b", "vss", "vss"),
+    "MD": ("gate_mid", "sample_b", "vlow", "vss"),
     "MM": ("gate_mid", "sample_b", "vdd", "vdd"),
     "MIP": ("sample_b", "sample", "vdd", "vdd"),
     "MIN": ("sample_b", "sample", "vss", "vss"),
@@ -41,6 +42,22 @@ DEVICES = {
     "MEP": ("sample_e", "sample_d", "vdd", "vdd"),
     "MEN": ("sample_e", "sample_d", "vss", "vss"),
     "CQ": ("sample", "vss", "vss", "vss"),
+    "MLP": ("late_b", "sample", "vdd", "vdd"),
+    "MLN": ("late_b", "sample", "vss", "vss"),
+    "CLATE": ("late_b", "vss", "vss", "vss"),
+    "MAP": ("release_b", "late_b", "vdd", "vdd"),
+    "MAN": ("release_b", "late_b", "vss", "vss"),
+    "MFP": ("release", "release_b", "vdd", "vdd"),
+    "MFN": ("release", "release_b", "vss", "vss"),
+    "MHP": ("tie", "release", "vdd", "vdd"),
+    "MHN": ("tie", "release", "vlow", "vss"),
+    "MTIE": ("vss", "tie", "vlow", "vss"),
+    "MQP": ("kick", "late_b", "vdd", "vdd"),
+    "MQN": ("kick", "late_b", "vss", "vss"),
+    "CKICK": ("vlow", "kick", "kick", "kick"),
+    "CHOLD": ("vlow", "vss", "vss", "vss"),
+    "MKH": ("release", "release", "boot_g", "vss"),
+    "MKE": ("late_b", "late_b", "boot_g", "vss"),
 }
 
 
@@ -130,7 +147,7 @@ def bend(table, timing):
     time = table["time"]
     held = differential(table, "top")
     inputs = timing["d_first"] + timing["d_step"] * np.arange(BEND_INPUTS)
-    sampled = [at(time, held, moment + 60e-9) for moment in openings(table, BEND_INPUTS)]
+    sampled = [at(time, held, moment + READ_AFTER_OPENING) for moment in openings(table, BEND_INPUTS)]
     slope, offset, residuals = line_residuals(inputs, sampled)
     return {"bend_lsb": float(np.max(np.abs(residuals))), "bend_gain": slope, "bend_offset_v": offset}, residuals
 
@@ -213,6 +230,38 @@ def stress(table):
     return between, bulk
 
 
+def vlow_span(table, opened, end):
+    """vlow of each side where the held plates are first read after opening, and at the end of that hold."""
+    time = table["time"]
+    found = {}
+    for side in ("p", "n"):
+        vlow = wave(table, "vlow", side)
+        found[side] = (at(time, vlow, opened + READ_AFTER_OPENING), at(time, vlow, end))
+    return found
+
+
+def bend_holds(table):
+    """vlow spans of the bend sweep's holds, each ending 5 ns before sample rises again or the run ends."""
+    time = table["time"]
+    half = wave(table, "vdd")[0] / 2
+    rises = crossings(time, wave(table, "sample"), half, rising=True)
+    spans = []
+    for opened in openings(table, BEND_INPUTS):
+        later = rises[rises > opened]
+        end = later[0] - 5e-9 if len(later) else time[-1] - 1e-9
+        spans.append(vlow_span(table, opened, end))
+    return spans
+
+
+def kick(spans):
+    """Smallest depth of vlow below vss as a hold starts, and its largest move over a hold, both in V."""
+    if not spans:
+        raise BadRun("no hold to read vlow in")
+    depth = min(-start for span in spans for start, _ in span.values())
+    drift = max(abs(end - start) for span in spans for start, end in span.values())
+    return depth, drift
+
+
 def hold_case(table, timing):
     """Droop, boot voltage, gate overdrive, on-resistance and top-plate capacitance of one hold case."""
     time = table["time"]
@@ -225,6 +274,7 @@ def hold_case(table, timing):
     )
     found["ron"] = {side: on_resistance(table, side, timing["t_step"]) for side in ("p", "n")}
     found["ctop"] = top_capacitance(table, timing["t_step"])
+    found["vlow"] = vlow_span(table, opened, opened + BITS * timing["t_bit"])
     return found
 
 
@@ -263,6 +313,13 @@ def figures(folder):
     swing = holds[2]
     rate = swing["droop"] / ((BITS - 1) * timing["t_bit"])
     result["cds_ff"] = abs(feedthrough(tables[3], timing, rate, swing["ctop"])) * 1e15
+    spans = {f"bend input {timing['d_first'] + index * timing['d_step']:+.3f} V": span
+             for index, span in enumerate(bend_holds(tables[0]))}
+    spans.update({f"droop {name}": found["vlow"] for name, found in zip(("mid", "full", "swing"), holds)})
+    depth, drift = kick(list(spans.values()))
+    result["kick_mv"] = 1e3 * depth
+    result["kick_ratio"] = depth / supply
+    result["kick_drift_mv"] = 1e3 * drift
     result["boot_v"] = holds[0]["boot"]
     result["gate_overdrive_v"] = min(holds[0]["overdrive"], holds[1]["overdrive"])
 
@@ -271,7 +328,7 @@ def figures(folder):
     result["stress_ratio"] = result["stress_v"] / supply
     result["junction_v"] = max(peak for _, peak in peaks)
     result["cases_run"] = len(tables)
-    return result, residuals, swept
+    return result, residuals, swept, spans
 
 
 def main(argv=None):
@@ -279,11 +336,14 @@ def main(argv=None):
     parser.add_argument("folder", help="the run folder that holds sampler_timing.txt and sampler_case*.txt")
     args = parser.parse_args(argv)
     try:
-        result, residuals, swept = figures(args.folder)
+        result, residuals, swept, spans = figures(args.folder)
     except BadRun as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print("* sampled differential off its line, LSB, from the lowest input up: " + " ".join(f"{value:.4f}" for value in residuals))
+    for name, span in spans.items():
+        print(f"* vlow at the start and end of the hold, {name}: "
+              + ", ".join(f"{side} {start:+.4f} to {end:+.4f} V" for side, (start, end) in span.items()))
     for level, side, ron in sorted(swept):
         print(f"* on-resistance with vin{side} at {level:.3f} V: {ron:.1f} ohm")
     for name, value in result.items():

@@ -198,7 +198,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 set numdgt=15
-set inner = ( gate boot_p boot_n boot_g gate_mid sample_b sample_d sample_e )
+set inner = ( gate boot_p boot_n boot_g gate_mid sample_b sample_d sample_e late_b release_b release tie kick vlow )
 set columns = ( v(srcp) v(srcn) v(vinp) v(vinn) v(xcore.topp) v(xcore.topn) v(xcore.sample_a) v(vdd) v(vss) )
 foreach side p n
   foreach node $inner
@@ -251,8 +251,10 @@ foreach case 0 1 2 3 4
   if $case > 0 and $case < 4
     tran 5n 8.05u
   end
+  * The sweep runs at the bend sweep's step. At 5 ns the run at tt stopped on
+  * the idle comparator's tail as a switch opened.
   if $case = 4
-    tran 5n 7.7u
+    tran 2n 7.7u
   end
   wrdata sampler_case{$case}.txt $columns
   destroy all

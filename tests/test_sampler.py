@@ -18,7 +18,9 @@ VDD = 1.2
 LSB = 2 / 1024
 TIMING = {"t_step": 4.9e-6, "t_swing": 5.55e-6, "t_bit": 250e-9, "d_first": -0.94, "d_step": 0.188,
           "t_first": 1e-6, "t_period": 600e-9, "t_ron": 300e-9}
-INNER = ("gate", "boot_p", "boot_n", "boot_g", "gate_mid", "sample_b", "sample_d", "sample_e")
+INNER = ("gate", "boot_p", "boot_n", "boot_g", "gate_mid", "sample_b", "sample_d", "sample_e", "late_b", "release_b",
+         "release", "tie", "kick", "vlow")
+KICK = {"p": 0.030, "n": 0.030}
 COLUMNS = ["v(srcp)", "v(srcn)", "v(vinp)", "v(vinn)", "v(xcore.topp)", "v(xcore.topn)", "v(xcore.sample_a)", "v(vdd)", "v(vss)"] + [
     f"v(xcore.xsample_{side}.{node})" for side in "pn" for node in INNER
 ]
@@ -41,8 +43,17 @@ def write(path, table):
         np.savetxt(handle, np.column_stack([table[name] for name in names]), fmt="%.15e")
 
 
-def bend_case(residual_lsb=None, gain=1.0, offset=0.0):
-    """Eleven 400 ns tracking phases every 600 ns from 1 us; the held differential is gain * input + offset."""
+def kicked(time, opened, end, depth, drift):
+    """vlow of one hold: kicked to -depth 20 ns after opening, then moving by drift until end."""
+    inside = (time >= opened + 20e-9) & (time < end)
+    return np.where(inside, -depth + drift * (time - opened - 20e-9) / (end - opened - 20e-9), 0.0)
+
+
+def bend_case(residual_lsb=None, gain=1.0, offset=0.0, kick=KICK, drift=0.0):
+    """Eleven 400 ns tracking phases every 600 ns from 1 us; the held differential is gain * input + offset.
+
+    vlow of each side is kicked down by kick[side] in every hold and moves by drift over it.
+    """
     table = blank(7.7e-6, 2e-9)
     time = table["time"]
     inputs = TIMING["d_first"] + TIMING["d_step"] * np.arange(11)
@@ -55,12 +66,16 @@ def bend_case(residual_lsb=None, gain=1.0, offset=0.0):
         start = 1e-6 + index * 600e-9
         table["v(xcore.sample_a)"][(time >= start) & (time < start + 400e-9)] = VDD
         differential[time >= start + 400e-9] = held[index]
+        end = start + 600e-9 if index < 10 else time[-1] + 1e-9
+        for side in ("p", "n"):
+            table[f"v(xcore.xsample_{side}.vlow)"] += kicked(time, start + 400e-9, end, kick[side], drift)
     table["v(xcore.topp)"] = 0.5 + differential / 2
     table["v(xcore.topn)"] = 0.5 - differential / 2
     return table
 
 
-def hold_case(resistance, vdiff=0.0, vafter=None, droop_volts=0.0, cds=0.0, dac_steps=0.0, capacitance=3e-12, overdrive=(1.1, 1.1)):
+def hold_case(resistance, vdiff=0.0, vafter=None, droop_volts=0.0, cds=0.0, dac_steps=0.0, capacitance=3e-12, overdrive=(1.1, 1.1),
+              kick=KICK, drift=0.0):
     """Tracking from 4 to 5.5 us with a 10 mV step at 4.9 us, then a hold of ten bit cycles.
 
     Each side is a switch of the given resistance into the capacitance, fed through 1 kOhm.
@@ -94,6 +109,7 @@ def hold_case(resistance, vdiff=0.0, vafter=None, droop_volts=0.0, cds=0.0, dac_
         table[f"v(vin{side})"] = pin
         table[f"v(src{side})"] = np.where(tracking, pin + 1e3 * current, source)
         table[f"v(xcore.xsample_{side}.gate)"] = pin + overdrive[0 if side == "p" else 1]
+        table[f"v(xcore.xsample_{side}.vlow)"] = kicked(time, opened, time[-1] + 1e-9, kick[side], drift * (time[-1] + 1e-9 - opened - 20e-9) / 2.48e-6)
     table["v(xcore.xsample_p.boot_p)"] += 1.7
     table["v(xcore.xsample_p.boot_n)"] += 0.5
     return table
@@ -231,6 +247,52 @@ def test_overdrive_takes_the_lower_side_in_either_order(overdrive):
     assert found["boot"] == pytest.approx(1.2, abs=1e-9)
 
 
+# hold drive
+
+@pytest.mark.parametrize("deeper", ["p", "n"])
+def test_kick_known_answer_takes_the_shallower_side(deeper):
+    # kicked 40 and 30 mV below vss, each side rising by 6 mV over the ten bit cycles
+    depths = {"p": 0.030, "n": 0.030, deeper: 0.040}
+    table = hold_case({"p": 300, "n": 300}, kick=depths, drift=6e-3)
+    depth, drift = sampler.kick([sampler.hold_case(table, TIMING)["vlow"]])
+    assert depth == pytest.approx(0.030 - 6e-3 * 40e-9 / 2.48e-6, rel=1e-3)
+    assert drift == pytest.approx(6e-3 * (2.48e-6 - 40e-9) / 2.48e-6, rel=1e-3)
+
+
+def test_kick_of_the_wrong_sign_reads_negative():
+    table = hold_case({"p": 300, "n": 300}, kick={"p": -0.03, "n": 0.03})
+    depth, _ = sampler.kick([sampler.hold_case(table, TIMING)["vlow"]])
+    assert depth == pytest.approx(-0.03, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [(2e-3, -9e-3), (-9e-3, 2e-3)])
+def test_kick_drift_takes_the_largest_move_in_either_order(order):
+    spans = [{"p": (-0.03, -0.03 + order[0]), "n": (-0.03, -0.03)}, {"p": (-0.03, -0.03), "n": (-0.03, -0.03 + order[1])}]
+    assert sampler.kick(spans)[1] == pytest.approx(9e-3)
+
+
+def test_bend_holds_read_every_hold():
+    spans = sampler.bend_holds(bend_case(kick={"p": 0.02, "n": 0.03}, drift=4e-3))
+    assert len(spans) == 11
+    depth, drift = sampler.kick(spans)
+    # sample falls through mid-rail 1 ns before each hold starts, so vlow is read 39 ns into its kick;
+    # the last hold runs to the end of the run, 280 ns after its kick, and moves furthest
+    assert depth == pytest.approx(0.02 - 4e-3 * 39e-9 / 180e-9, rel=1e-3)
+    assert drift == pytest.approx(4e-3 * (279e-9 - 39e-9) / 281e-9, rel=1e-2)
+
+
+def test_without_vlow_fails():
+    table = hold_case({"p": 300, "n": 300})
+    del table["v(xcore.xsample_n.vlow)"]
+    with pytest.raises(BadRun, match="vlow"):
+        sampler.hold_case(table, TIMING)
+
+
+def test_kick_without_holds_fails():
+    with pytest.raises(BadRun):
+        sampler.kick([])
+
+
 # stress
 
 def test_stress_picks_the_largest_in_either_order():
@@ -288,6 +350,10 @@ def test_whole_run_figures(tmp_path):
     assert found["cds_ff"] == pytest.approx(5, rel=0.01)
     assert found["stress_ratio"] == pytest.approx(found["stress_v"] / VDD, rel=1e-5)
     assert found["cases_run"] == 5
+    assert found["kick_mv"] == pytest.approx(30, rel=1e-6)
+    assert found["kick_ratio"] == pytest.approx(0.030 / VDD, rel=1e-6)
+    assert found["kick_drift_mv"] == pytest.approx(0, abs=1e-9)
+    assert result.stdout.count("* vlow at the start and end of the hold") == 14
 
 
 def test_on_resistance_extremes_in_either_order(tmp_path):

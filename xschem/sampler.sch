@@ -10,7 +10,7 @@ T {Boot capacitor} 200 -360 0 0 0.4 0.4 {}
 T {CB, 300 fF, against about 25 fF on the gate, 600 fF put MN2 over VDD + 5% as the switch opens} 440 -10 0 0 0.2 0.2 {}
 T {Gate drive} 560 -360 0 0 0.4 0.4 {}
 T {weak, MN1 overpowers it} 620 -110 0 0 0.2 0.2 {}
-T {3u so the gate follows boot_p down, 4u latched the hold at fast} 980 -150 0 0 0.2 0.2 {}
+T {3.6u so the gate follows boot_p down, 0.15u long for its leakage into vlow, 0.2u put MN2 over VDD + 5% at slow} 980 -150 0 0 0.2 0.2 {}
 T {3u, holds boot_n as the gate charges} 420 250 0 0 0.2 0.2 {}
 T {MIP2 1.5u, 0.75u kept the gate up against MR as gate_mid fell} 440 360 0 0 0.2 0.2 {}
 T {Gate discharge} 1140 -480 0 0 0.4 0.4 {}
@@ -23,6 +23,22 @@ T {Sample inverters} 0 340 0 0 0.4 0.4 {}
 T {9.8 fF on purpose, MB holds boot_n while the gate charges} 470 540 0 0 0.2 0.2 {}
 T {0.3u MEP, wider kicks sample_e past VDD + 5%} 700 560 0 0 0.2 0.2 {}
 T {Wire loads} 0 620 0 0 0.4 0.4 {}
+T {Hold drive} 1800 -560 0 0 0.4 0.4 {}
+T {Delay} 1800 -480 0 0 0.3 0.3 {}
+T {long MLP into 150 fF, late_b rises 10 to 40 ns after sample falls} 1640 -200 0 0 0.2 0.2 {}
+T {Tie} 2040 -480 0 0 0.3 0.3 {}
+T {low threshold, so the tie lets go before the kick} 2040 -440 0 0 0.2 0.2 {}
+T {0.3u long, its leakage ends in vlow} 2420 -420 0 0 0.2 0.2 {}
+T {short, a long MHN coupled the tie below vlow as tracking starts} 2420 -250 0 0 0.2 0.2 {}
+T {3u sinks the gate and boot charge as the switch opens, 2u let the gate hang at 0.2 V at slow} 2560 -230 0 0 0.2 0.2 {}
+T {Kick} 2040 -160 0 0 0.3 0.3 {}
+T {high threshold and slow, the kick follows the tie} 2100 30 0 0 0.2 0.2 {}
+T {Hold capacitors} 2600 -200 0 0 0.3 0.3 {}
+T {76 fF over 3.2 pF, a kick of 0.025 VDD, more put MT over VDD + 5% as tracking starts} 2640 -20 0 0 0.2 0.2 {}
+T {3.2 pF holds vlow within 10 mV against 11 nA of MT, MM and MTIE at fast} 2760 -80 0 0 0.2 0.2 {}
+T {Latch guard} 1640 -160 0 0 0.3 0.3 {}
+T {pulls boot_g up late in hold, so the boot loop cannot latch with the gate up} 1640 -120 0 0 0.2 0.2 {}
+T {from a few ns into hold, so MT lets go of the gate when MK alone cannot} 1640 140 0 0 0.2 0.2 {}
 N 400 -180 400 -120 {lab=boot_p}
 N 400 -120 400 -30 {lab=boot_p}
 N 400 -120 600 -120 {lab=boot_p}
@@ -87,6 +103,51 @@ N 700 480 740 480 {lab=sample_d}
 N 780 410 780 430 {lab=sample_e}
 N 780 430 780 450 {lab=sample_e}
 N 780 430 840 430 {lab=sample_e}
+N 1840 -380 1860 -380 {lab=sample}
+N 1840 -380 1840 -330 {lab=sample}
+N 1840 -330 1840 -280 {lab=sample}
+N 1840 -280 1860 -280 {lab=sample}
+N 1820 -330 1840 -330 {lab=sample}
+N 1900 -350 1900 -330 {lab=late_b}
+N 1900 -330 1900 -310 {lab=late_b}
+N 1900 -330 1960 -330 {lab=late_b}
+N 1960 -330 2020 -330 {lab=late_b}
+N 2020 -380 2040 -380 {lab=late_b}
+N 2020 -380 2020 -330 {lab=late_b}
+N 2020 -330 2020 -280 {lab=late_b}
+N 2020 -280 2040 -280 {lab=late_b}
+N 2020 -280 2020 -100 {lab=late_b}
+N 2020 -100 2040 -100 {lab=late_b}
+N 2020 -100 2020 0 {lab=late_b}
+N 2020 0 2040 0 {lab=late_b}
+N 2080 -350 2080 -330 {lab=release_b}
+N 2080 -330 2080 -310 {lab=release_b}
+N 2080 -330 2180 -330 {lab=release_b}
+N 2180 -380 2200 -380 {lab=release_b}
+N 2180 -380 2180 -330 {lab=release_b}
+N 2180 -330 2180 -280 {lab=release_b}
+N 2180 -280 2200 -280 {lab=release_b}
+N 2240 -350 2240 -330 {lab=release}
+N 2240 -330 2240 -310 {lab=release}
+N 2240 -330 2340 -330 {lab=release}
+N 2340 -380 2360 -380 {lab=release}
+N 2340 -380 2340 -330 {lab=release}
+N 2340 -330 2340 -280 {lab=release}
+N 2340 -280 2360 -280 {lab=release}
+N 2400 -350 2400 -330 {lab=tie}
+N 2400 -330 2400 -310 {lab=tie}
+N 2400 -330 2480 -330 {lab=tie}
+N 2480 -330 2480 -180 {lab=tie}
+N 2480 -180 2500 -180 {lab=tie}
+N 2080 -70 2080 -50 {lab=kick}
+N 2080 -50 2080 -30 {lab=kick}
+N 2080 -50 2340 -50 {lab=kick}
+N 2340 -50 2620 -50 {lab=kick}
+N 2540 -150 2540 -130 {lab=vlow}
+N 2540 -130 2620 -130 {lab=vlow}
+N 2620 -130 2620 -110 {lab=vlow}
+N 2620 -130 2740 -130 {lab=vlow}
+N 2740 -130 2840 -130 {lab=vlow}
 C {devices/ipin.sym} 900 280 0 0 {name=p1 lab=vin}
 C {devices/iopin.sym} 1660 100 0 0 {name=p2 lab=top}
 C {devices/ipin.sym} 20 -420 0 0 {name=p3 lab=sample}
@@ -114,7 +175,7 @@ C {devices/lab_pin.sym} 400 240 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 400 210 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 400 -120 0 0 {name=l17 sig_type=std_logic lab=boot_p}
 C {devices/lab_pin.sym} 400 120 0 0 {name=l18 sig_type=std_logic lab=boot_n}
-C {lv_pmos.sym} 940 -90 0 0 {name=MT w=3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lv_pmos.sym} 940 -90 0 0 {name=MT w=3.6u l=0.15u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 960 -90 0 1 {name=l19 sig_type=std_logic lab=boot_p}
 C {lv_pmos.sym} 580 -90 0 0 {name=MK w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 560 -90 0 0 {name=l20 sig_type=std_logic lab=gate}
@@ -132,7 +193,7 @@ C {devices/lab_pin.sym} 1160 -150 0 0 {name=l28 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1200 -150 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lv_nmos.sym} 1180 -290 2 1 {name=MD w=0.5u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1160 -290 0 0 {name=l30 sig_type=std_logic lab=sample_b}
-C {devices/lab_pin.sym} 1200 -320 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1200 -320 0 1 {name=l31 sig_type=std_logic lab=vlow}
 C {devices/lab_pin.sym} 1200 -290 0 1 {name=l32 sig_type=std_logic lab=vss}
 C {lv_pmos.sym} 1360 -250 0 0 {name=MM w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -280 0 1 {name=l33 sig_type=std_logic lab=vdd}
@@ -191,3 +252,76 @@ C {devices/lab_pin.sym} 1000 750 0 0 {name=l72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 60 460 0 0 {name=CQ model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 60 490 0 0 {name=l73 sig_type=std_logic lab=vss}
 T {9.8 fF on purpose, damps the kit buffer's bump on sample} 0 560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 -330 0 0 {name=l80 sig_type=std_logic lab=sample}
+C {lv_pmos.sym} 1880 -380 0 0 {name=MLP w=0.3u l=1.5u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -410 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1900 -380 0 1 {name=l82 sig_type=std_logic lab=vdd}
+C {lv_nmos.sym} 1880 -280 0 0 {name=MLN w=2u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1900 -250 0 1 {name=l83 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1900 -280 0 1 {name=l84 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1960 -300 0 0 {name=CLATE model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1960 -270 0 0 {name=l85 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1960 -330 3 0 {name=l106 sig_type=std_logic lab=late_b}
+C {lv_pmos.sym} 2060 -380 0 0 {name=MAP w=0.3u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2080 -410 0 1 {name=l86 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2080 -380 0 1 {name=l87 sig_type=std_logic lab=vdd}
+C {lv_nmos.sym} 2060 -280 0 0 {name=MAN w=1u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2080 -250 0 1 {name=l88 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2080 -280 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2180 -330 3 0 {name=l107 sig_type=std_logic lab=release_b}
+C {lv_pmos.sym} 2220 -380 0 0 {name=MFP w=0.6u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2240 -410 0 1 {name=l115 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2240 -380 0 1 {name=l116 sig_type=std_logic lab=vdd}
+C {lv_nmos.sym} 2220 -280 0 0 {name=MFN w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2240 -250 0 1 {name=l117 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2240 -280 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2340 -330 3 0 {name=l119 sig_type=std_logic lab=release}
+C {lv_pmos.sym} 2380 -380 0 0 {name=MHP w=0.3u l=0.3u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2400 -410 0 1 {name=l120 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2400 -380 0 1 {name=l121 sig_type=std_logic lab=vdd}
+C {lv_nmos.sym} 2380 -280 0 0 {name=MHN w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2400 -250 0 1 {name=l122 sig_type=std_logic lab=vlow}
+C {devices/lab_pin.sym} 2400 -280 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2480 -330 3 0 {name=l124 sig_type=std_logic lab=tie}
+C {lv_nmos.sym} 2520 -180 0 0 {name=MTIE w=3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2540 -210 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2540 -180 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {lv_pmos.sym} 2060 -100 0 0 {name=MQP w=2u l=0.13u ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2080 -130 0 1 {name=l92 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2080 -100 0 1 {name=l93 sig_type=std_logic lab=vdd}
+C {lv_nmos.sym} 2060 0 0 0 {name=MQN w=0.3u l=0.5u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2080 30 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2080 0 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2340 -50 1 0 {name=l108 sig_type=std_logic lab=kick}
+C {sg13g2_pr/cap_cmim.sym} 2620 -80 0 0 {name=CKICK model=cap_cmim w=7.6e-6 l=7.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2740 -100 0 0 {name=CHOLD model=cap_cmim w=46e-6 l=46e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2740 -70 0 0 {name=l96 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2840 -130 0 1 {name=l97 sig_type=std_logic lab=vlow}
+C {lv_nmos.sym} 1700 -60 0 0 {name=MKH w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -90 0 1 {name=l111 sig_type=std_logic lab=release}
+C {devices/lab_pin.sym} 1680 -60 0 0 {name=l112 sig_type=std_logic lab=release}
+C {devices/lab_pin.sym} 1720 -60 0 1 {name=l113 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1720 -30 0 1 {name=l114 sig_type=std_logic lab=boot_g}
+C {lv_nmos.sym} 1700 80 0 0 {name=MKE w=0.3u l=0.13u ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1720 50 0 1 {name=l130 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 1680 80 0 0 {name=l131 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 1720 80 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1720 110 0 1 {name=l133 sig_type=std_logic lab=boot_g}
+C {sg13g2_pr/cap_cpara.sym} 1140 720 0 0 {name=CW_vlow model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 1140 690 0 0 {name=l140 sig_type=std_logic lab=vlow}
+C {devices/lab_pin.sym} 1140 750 0 0 {name=l141 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1280 720 0 0 {name=CW_late_b model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 1280 690 0 0 {name=l142 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 1280 750 0 0 {name=l143 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1420 720 0 0 {name=CW_release_b model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 1420 690 0 0 {name=l144 sig_type=std_logic lab=release_b}
+C {devices/lab_pin.sym} 1420 750 0 0 {name=l145 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1560 720 0 0 {name=CW_release model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 1560 690 0 0 {name=l146 sig_type=std_logic lab=release}
+C {devices/lab_pin.sym} 1560 750 0 0 {name=l147 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1700 720 0 0 {name=CW_tie model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 1700 690 0 0 {name=l148 sig_type=std_logic lab=tie}
+C {devices/lab_pin.sym} 1700 750 0 0 {name=l149 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1840 720 0 0 {name=CW_kick model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 1840 690 0 0 {name=l150 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 1840 750 0 0 {name=l151 sig_type=std_logic lab=vss}
