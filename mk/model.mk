@@ -21,3 +21,14 @@ model-tone:
 	  echo "$$corner:"; \
 	  python3 tb/model.py --params model/params_$$corner.txt --workdir build/model/$$corner || exit 1; \
 	done
+
+# The held plate's leakage on a 10 mV grid near 0 V at fast, with the switch
+# gates at the hold level of model/params_fast.txt, for the model's leakage
+# test. Run outside CI after make model-params.
+.PHONY: leakage-sweep
+leakage-sweep: all
+	signoff sim signoff/kotsar.toml leakage_sweep --corner fast -j 1 > build/leakage_sweep.log 2>&1 \
+	  || { cat build/leakage_sweep.log; exit 1; }
+	@found=$$(find build/signoff/kotsar.sim.leakage_sweep -name model_leakage_sweep.txt | head -1); \
+	  [ -n "$$found" ] || { echo "no model_leakage_sweep.txt, see build/leakage_sweep.log"; exit 1; }; \
+	  cp "$$found" tests/cases/model_leakage_sweep_fast.txt

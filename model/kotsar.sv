@@ -29,6 +29,7 @@ module kotsar (
 
   localparam int  Bits = 9;
   localparam int  Points = 11;
+  localparam int  PlatePoints = 29;
   localparam real StepNs = 20.0;
 
   // controller
@@ -50,7 +51,7 @@ module kotsar (
   real cp_p, cp_n;
   real ron[Points];
   real bend[4];
-  real leak[Points][Points];
+  real leak[PlatePoints][Points];
   real cds;
   real offset_mv[3];
   real step_mv[3];
@@ -74,8 +75,19 @@ module kotsar (
     return digits.atoi();
   endfunction
 
+  // The leakage table's plate axis runs every 10 mV to 0.2 V, then every 0.1 V.
+  function automatic real plate_volts(int index);
+    return index < 20 ? 0.01 * index : 0.1 * (index - 18);
+  endfunction
+
+  function automatic int plate_index(int millivolts);
+    if (millivolts >= 0 && millivolts < 200 && millivolts % 10 == 0) return millivolts / 10;
+    if (millivolts >= 200 && millivolts <= 1000 && millivolts % 100 == 0) return 18 + millivolts / 100;
+    return -1;
+  endfunction
+
   function automatic void set_parameter(string name, real value);
-    int index, other;
+    int index, other, split;
     if (name.len() > 4 && name.substr(0, 3) == "c_p_" && name.substr(name.len() - 3, name.len() - 1) == "_ff") begin
       index = number_at(name, 4);
       if (index >= 0 && index < Bits) c_p[index] = value * 1e-15;
@@ -89,9 +101,11 @@ module kotsar (
       index = number_at(name, 5);
       if (index >= 0 && index < 4) bend[index] = value;
     end else if (name.len() > 5 && name.substr(0, 4) == "leak_") begin
-      index = number_at(name, 5);
-      other = index < 10 ? number_at(name, 7) : number_at(name, 8);
-      if (index >= 0 && index < Points && other >= 0 && other < Points) leak[index][other] = value;
+      index = plate_index(number_at(name, 5));
+      split = 5;
+      while (split < name.len() && name[split] != "_") split++;
+      other = number_at(name, split + 1);
+      if (index >= 0 && other >= 0 && other < Points) leak[index][other] = value;
     end
     if (name == "c_p_dummy_ff") c_dummy_p = value * 1e-15;
     else if (name == "c_n_dummy_ff") c_dummy_n = value * 1e-15;
@@ -165,7 +179,7 @@ module kotsar (
     end
   end
 
-  // table look-ups, linear between points 0.1 V apart and held at the ends
+  // table look-ups, the input axis and on-resistance 0.1 V apart, held at the ends
   function automatic real place(real volts);
     real position = volts / 0.1;
     if (position < 0.0) return 0.0;
@@ -184,14 +198,26 @@ module kotsar (
     return ron[index] + fraction * (ron[index + 1] - ron[index]);
   endfunction
 
+  // The off current falls by e every 40 mV or so as the plate rises from 0 V,
+  // so it is interpolated in log current along the plate axis wherever both
+  // points carry the same sign. A linear read of a 0.1 V grid overstated it
+  // by up to 2.3 times where the late bits are held.
+  function automatic real along_plate(real first, real second, real fraction);
+    if (first * second > 0.0) return first * $pow(second / first, fraction);
+    return first + fraction * (second - first);
+  endfunction
+
   function automatic real leakage(real top, real input_volts);
-    int  t = segment(top);
+    int  t = 0;
     int  i = segment(input_volts);
-    real ft = place(top) - t;
-    real fi = place(input_volts) - i;
-    real low = leak[t][i] + fi * (leak[t][i + 1] - leak[t][i]);
-    real high = leak[t + 1][i] + fi * (leak[t + 1][i + 1] - leak[t + 1][i]);
-    return low + ft * (high - low);
+    real ft, fi, low, high;
+    while (t < PlatePoints - 2 && top >= plate_volts(t + 1)) t++;
+    ft = (top - plate_volts(t)) / (plate_volts(t + 1) - plate_volts(t));
+    ft = ft < 0.0 ? 0.0 : (ft > 1.0 ? 1.0 : ft);
+    fi = place(input_volts) - i;
+    low = along_plate(leak[t][i], leak[t + 1][i], ft);
+    high = along_plate(leak[t][i + 1], leak[t + 1][i + 1], ft);
+    return low + fi * (high - low);
   endfunction
 
   function automatic real bent(real difference);

@@ -22,6 +22,9 @@ ROOT = TB.parent
 BITS = 9
 LSB = 2 / 1024
 LEVELS = 11
+# Plate voltages of the leakage table in mV. The off current falls by e every
+# 40 mV or so from 0 V, and the late bits hold their plates there.
+PLATE_MV = tuple(range(0, 200, 10)) + tuple(range(200, 1001, 100))
 FREQUENCY = 1e5
 
 # analog core transient: eleven cycles of tracking, a small step, the bend input and hold
@@ -40,6 +43,9 @@ RAMP_SLOPE = 0.5e6
 RAMPS = (1, -1)
 STOP = FIRST_CYCLE + (LEVELS + len(RAMPS)) * CYCLE
 
+# The model's held plates leak from the first decision (bit 9) to the last (bit 0).
+HOLD = 9 * 250e-9
+
 BEND_FIRST = -0.94
 BEND_STEP = 0.188
 CM = 0.5
@@ -54,11 +60,11 @@ PARAMETER_NAMES = (
     + ["c_p_dummy_ff", "c_n_dummy_ff", "cp_p_ff", "cp_n_ff"]
     + [f"ron_{level}" for level in range(LEVELS)]
     + [f"bend_{power}" for power in range(4)] + ["bend_residual_lsb"]
-    + [f"leak_{top}_{level}" for top in range(LEVELS) for level in range(LEVELS)]
+    + [f"leak_{top}_{level}" for top in PLATE_MV for level in range(LEVELS)]
     + ["cds_ff"]
     + [f"{kind}_mv_cm{cm}" for cm in (0, 250, 500) for kind in ("offset", "step")]
     + ["noise_uv_rms", "noise_integration_ns", "noise_density_nv", "finger_delvto_mv"]
-    + ["aperture_ns"])
+    + ["aperture_ns", "vlow_p_mv", "vlow_n_mv"])
 
 
 class BlockRunError(RuntimeError):
@@ -204,16 +210,16 @@ def falling(t, y, level):
 
 
 def leakage(top, vin, current):
-    """{(T, I): A} from a DC sweep over top plate and input in 0.1 V steps."""
+    """{(T mV, I): A} from a DC sweep over the plate at PLATE_MV and the input in 0.1 V steps."""
     table = {}
     for v_top, v_in, value in zip(top, vin, current):
-        key = (round(v_top / 0.1), round(v_in / 0.1))
-        if abs(v_top - 0.1 * key[0]) > 1e-3 or abs(v_in - 0.1 * key[1]) > 1e-3:
+        key = (round(v_top * 1e3), round(v_in / 0.1))
+        if key[0] not in PLATE_MV or abs(v_top - 1e-3 * key[0]) > 1e-4 or abs(v_in - 0.1 * key[1]) > 1e-3:
             raise BlockRunError(f"sweep point at {v_top:.4f} V, {v_in:.4f} V is off the grid")
         if key in table:
             raise BlockRunError(f"sweep point {key} appears twice")
         table[key] = value
-    missing = [(a, b) for a in range(LEVELS) for b in range(LEVELS) if (a, b) not in table]
+    missing = [(a, b) for a in PLATE_MV for b in range(LEVELS) if (a, b) not in table]
     if missing:
         raise BlockRunError(f"{len(missing)} sweep points missing, first {missing[0]}")
     return table
@@ -276,11 +282,11 @@ vclock comp_clk 0 0
 .ic v(xcore.outp)={vdd} v(xcore.outn)=0 v(xcore.topp)={cm} v(xcore.topn)={cm}
 
 .control
-save v(xcore.topp) v(xcore.topn) v(xcore.sample_a) v(srcp) v(srcn) v(vinp) v(vinn)
+save v(xcore.topp) v(xcore.topn) v(xcore.sample_a) v(srcp) v(srcn) v(vinp) v(vinn) v(xcore.xsample_p.vlow) v(xcore.xsample_n.vlow)
 tran 10n {stop}
 set wr_singlescale
 set wr_vecnames
-wrdata core_transient.txt v(xcore.topp) v(xcore.topn) v(xcore.sample_a) v(srcp) v(srcn) v(vinp) v(vinn)
+wrdata core_transient.txt v(xcore.topp) v(xcore.topn) v(xcore.sample_a) v(srcp) v(srcn) v(vinp) v(vinn) v(xcore.xsample_p.vlow) v(xcore.xsample_n.vlow)
 show n.xcore.xcomp.{finger}.nsg13_lv_pmos : delvto
 .endc
 .end
@@ -289,17 +295,21 @@ show n.xcore.xcomp.{finger}.nsg13_lv_pmos : delvto
 # Sources hold both top plates, so AC reads the current into a plate and the
 # DC sweep sets it. sample low keeps the switches off with their gates as in
 # hold. vref has no series resistor here, so it stays at AC ground and only the
-# bottom plate that is driven moves.
-PROBE = """
+# bottom plate that is driven moves. The gates' hold level vlow floats on its
+# capacitor in hold, so sources set it where the core transient read it, and
+# the probe then moves it halfway along its drift over a hold, from the current
+# they carry and the capacitance behind them.
+HELD = """
 vref_source vref 0 {vref}
-vsource_p srcp 0 {cm}
+vsource_p srcp 0 {vin}
 vsource_n srcn 0 {cm}
-vtop_p xcore.topp 0 {cm}
+vtop_p xcore.topp 0 {top}
 vtop_n xcore.topn 0 {cm}
+vhold_p xcore.xsample_p.vlow 0 {vlow_p}
+vhold_n xcore.xsample_n.vlow 0 {vlow_n}
 vsample sample 0 0
 vclock comp_clk 0 0
 {low_bits}
-{drives}
 
 * With the clock low the SR latch holds either state, and the operating point
 * took source stepping of seconds, or found the latch at its metastable point.
@@ -309,10 +319,18 @@ vclock comp_clk 0 0
 vlatch_p xcore.outp 0 {vdd}
 vlatch_n xcore.outn 0 0
 .nodeset v(xcore.xcomp.tail)={cm}
+"""
+
+PROBE = """
+{drives}
 
 .control
 op
 show n.xcore.xcomp.{finger}.nsg13_lv_pmos : delvto
+let value = i(vhold_p)
+set leak_p = "$&value"
+let value = i(vhold_n)
+set leak_n = "$&value"
 
 * dummy units, read from the device because their bottom plates sit on vss
 let dummy = @c.xcore.xdac_p.{dummy}.c1[capacitance]
@@ -344,15 +362,53 @@ let value = imag(i(vtop_p) / v(vinp)) / (2 * pi * {frequency})
 echo "@@ cds $&value"
 alter @vsource_p[acmag] = 0
 
-* leakage into the held P plate over input and plate voltage
-dc vsource_p 0 1 0.1 vtop_p 0 1 0.1
+* hold level halfway along its drift
+alter @vhold_p[acmag] = 1
+alter @vhold_n[acmag] = 1
+ac lin 1 {frequency} {frequency}
+let value = -imag(i(vhold_p)) / (2 * pi * {frequency})
+echo "@@ chold_p $&value"
+let mid_p = {vlow_p} + $leak_p * {hold} / (2 * value)
+let value = -imag(i(vhold_n)) / (2 * pi * {frequency})
+echo "@@ chold_n $&value"
+let mid_n = {vlow_n} + $leak_n * {hold} / (2 * value)
+alter @vhold_p[acmag] = 0
+alter @vhold_n[acmag] = 0
+echo "@@ leak_vlow_p $leak_p"
+echo "@@ leak_vlow_n $leak_n"
+echo "@@ vlow_mid_p $&mid_p"
+echo "@@ vlow_mid_n $&mid_n"
+alter vhold_p dc = $&mid_p
+alter vhold_n dc = $&mid_n
+
+* leakage into the held P plate over input and plate voltage, every 10 mV
+* below 0.2 V and every 0.1 V above
 set wr_singlescale
 set wr_vecnames
-wrdata core_leakage.txt v(xcore.topp) v(vinp) i(vtop_p)
+dc vsource_p 0 1 0.1 vtop_p 0 0.19 0.01
+wrdata core_leakage_low.txt v(xcore.topp) v(vinp) i(vtop_p)
+dc vsource_p 0 1 0.1 vtop_p 0.2 1 0.1
+wrdata core_leakage_high.txt v(xcore.topp) v(vinp) i(vtop_p)
 echo "@@ done 1"
 .endc
 .end
 """
+
+# The held P plate's leakage on a fine grid near 0 V at one input, with the
+# switch gates at the hold level of a parameter file, for the model's test.
+SWEEP = """
+.control
+dc vtop_p 0 {stop} {step}
+set wr_singlescale
+set wr_vecnames
+wrdata leakage_sweep.txt v(xcore.topp) v(vinp) i(vtop_p)
+echo "@@ done 1"
+.endc
+.end
+"""
+
+SWEEP_STEP = 10e-3
+SWEEP_STOP = 0.2
 
 BIT_RUN = """alter @idrive_p{bit}[acmag] = 1
 alter @idrive_n{bit}[acmag] = 1
@@ -484,7 +540,9 @@ def transient_sources(vdd):
 # comparator's tail, which floats while the comparator is idle, and a run with
 # another step ceiling then goes through. Such a run is made again with a
 # tighter ceiling, never a looser one, and the rerun is written in the log.
-CEILINGS = (1.0, 0.9, 0.8)
+# With the sampler's hold drive the slow core transient stopped at 1, 0.9 and
+# 0.8 of its ceiling as the kick fell, and ran at 0.5.
+CEILINGS = (1.0, 0.9, 0.8, 0.5)
 
 
 def spice_seconds(text):
@@ -601,8 +659,8 @@ def core_transient(paths, workdir, vdd, vref, device):
                     + TRANSIENT.format(vref=vref, sources=transient_sources(vdd), low_bits=low_bits(),
                                        vdd=vdd, cm=CM, stop=f"{STOP * 1e9:.0f}n", finger=device))
     lines = ngspice(deck, workdir)
-    t, top_p, top_n, sample, source_p, source_n, vin_p, vin_n = \
-        read_table(Path(workdir) / "core_transient.txt", 8)
+    t, top_p, top_n, sample, source_p, source_n, vin_p, vin_n, vlow_p, vlow_n = \
+        read_table(Path(workdir) / "core_transient.txt", 10)
     if t[-1] < STOP * 0.999:
         raise BlockRunError(f"the core transient stopped at {t[-1] * 1e9:.0f} ns")
 
@@ -624,6 +682,7 @@ def core_transient(paths, workdir, vdd, vref, device):
     if len(openings) != LEVELS + len(RAMPS):
         raise BlockRunError(f"sample fell {len(openings)} times, not {LEVELS + len(RAMPS)}")
     reads = openings[:LEVELS] + READ_AFTER_OPEN
+    kicked = {side: float(np.mean([at(vlow, m) for m in reads])) for side, vlow in (("p", vlow_p), ("n", vlow_n))}
     x = [at(source_p, m) - at(source_n, m) for m in reads]
     y = [at(top_p, m) - at(top_n, m) for m in reads]
     bend = fit_bend(x, y)
@@ -637,7 +696,7 @@ def core_transient(paths, workdir, vdd, vref, device):
         slope.append((at(vin_p, pin + 5e-9) - at(vin_n, pin + 5e-9)
                       - at(vin_p, pin - 5e-9) + at(vin_n, pin - 5e-9)) / 10e-9)
     return {"ron": resistance, "bend": bend, "delvto": shown_delvto(lines),
-            "held_after": aperture(held, crossing, slope, bend[0][1])}
+            "held_after": aperture(held, crossing, slope, bend[0][1]), "vlow": kicked}
 
 
 def aperture(held, crossing, slope, gain):
@@ -652,26 +711,54 @@ def aperture(held, crossing, slope, gain):
     return ((held[0] - held[1]) / gain - (crossing[0] - crossing[1])) / (slope[0] - slope[1])
 
 
-def core_probe(paths, workdir, vdd, vref, device):
+def core_probe(paths, workdir, vdd, vref, device, vlow):
     frequency = f"{FREQUENCY:g}"
     drives = "\n".join(f"idrive_{side}{bit} 0 xcore.b{side}{bit} dc 0 ac 0"
                        for side in "pn" for bit in range(BITS))
     bit_runs = "\n".join(BIT_RUN.format(bit=bit, frequency=frequency) for bit in reversed(range(BITS)))
     deck = Path(workdir) / "core_probe.sp"
+    levels = dict(vref=vref, vdd=vdd, cm=CM, low_bits=low_bits(),
+                  vlow_p=f"{vlow['p']:.6f}", vlow_n=f"{vlow['n']:.6f}")
     deck.write_text(CORE.format(title="held plates", vdd=vdd, **paths)
-                    + PROBE.format(vref=vref, vdd=vdd, cm=CM, low_bits=low_bits(), drives=drives,
-                                   bit_runs=bit_runs, frequency=frequency, finger=device,
-                                   dummy=dummy_unit(paths["netlist"])))
+                    + HELD.format(vin=CM, top=CM, **levels)
+                    + PROBE.format(drives=drives, bit_runs=bit_runs, frequency=frequency, finger=device,
+                                   dummy=dummy_unit(paths["netlist"]), hold=f"{HOLD:g}", **levels))
     lines = ngspice(deck, workdir)
-    keys = ["dummy_p", "dummy_n", "ctop_p", "ctop_n", "coupling_p", "coupling_n", "cds", "done"]
+    keys = ["dummy_p", "dummy_n", "ctop_p", "ctop_n", "coupling_p", "coupling_n", "cds", "done",
+            "chold_p", "chold_n", "leak_vlow_p", "leak_vlow_n", "vlow_mid_p", "vlow_mid_n"]
     bits = [f"c_{side}_{bit}" for side in "pn" for bit in range(BITS)]
     values = replies(lines, keys + bits)
-    top, vin, current = read_table(Path(workdir) / "core_leakage.txt", 4)[1:]
+    top, vin, current = (np.concatenate(columns) for columns in zip(
+        *(read_table(Path(workdir) / name, 4)[1:] for name in ("core_leakage_low.txt", "core_leakage_high.txt"))))
     result = {key: values[key] for key in keys}
     result.update(leak=leakage(top, vin, current), delvto=shown_delvto(lines))
     for side in "pn":
         result[f"bits_{side}"] = [values[f"c_{side}_{bit}"] for bit in range(BITS)]
     return result
+
+
+def run_folder(paths, workdir):
+    """The folder of a set of block runs, with the kit's OSDI start-up file."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT.format(osdi=paths["osdi"]))
+    return workdir
+
+
+def leakage_sweep(paths, workdir, vdd, vref, params, vin=CM):
+    """[(plate V, A)] into the held P plate from 0 to 0.2 V in 10 mV steps at one input."""
+    workdir = run_folder(paths, workdir)
+    deck = workdir / "leakage_sweep.sp"
+    deck.write_text(CORE.format(title="leakage near 0 V", vdd=vdd, **paths)
+                    + HELD.format(vref=vref, vdd=vdd, cm=CM, vin=vin, top=0, low_bits=low_bits(),
+                                  vlow_p=f"{params['vlow_p_mv'] * 1e-3:.6f}",
+                                  vlow_n=f"{params['vlow_n_mv'] * 1e-3:.6f}")
+                    + SWEEP.format(stop=f"{SWEEP_STOP:g}", step=f"{SWEEP_STEP:g}"))
+    replies(ngspice(deck, workdir), ["done"])
+    top, _, current = read_table(workdir / "leakage_sweep.txt", 4)[1:]
+    if len(top) != round(SWEEP_STOP / SWEEP_STEP) + 1:
+        raise BlockRunError(f"the leakage sweep has {len(top)} points")
+    return list(zip(top, current))
 
 
 def comparator_trim(paths, workdir, vdd):
@@ -713,9 +800,7 @@ def same_draw(device, draws):
 def measure_all(paths, workdir, vdd, vref):
     """Every model parameter and the figures printed beside them, with paths as
     environment() returns them."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT.format(osdi=paths["osdi"]))
+    workdir = run_folder(paths, workdir)
     device = finger(paths["netlist"])
     seconds = {}
 
@@ -726,7 +811,7 @@ def measure_all(paths, workdir, vdd, vref):
         return result
 
     transient = timed("core_transient", core_transient, paths, workdir, vdd, vref, device)
-    probe = timed("core_probe", core_probe, paths, workdir, vdd, vref, device)
+    probe = timed("core_probe", core_probe, paths, workdir, vdd, vref, device, transient["vlow"])
     trim = timed("trim", comparator_trim, paths, workdir, vdd)
     noise = timed("noise", comparator_noise, paths, workdir, vdd, trim["first_stage"], device)
 
@@ -759,6 +844,11 @@ def measure_all(paths, workdir, vdd, vref):
     for (top, level), value in sorted(probe["leak"].items()):
         params[f"leak_{top}_{level}"] = value
     params["cds_ff"] = probe["cds"] * 1e15
+    for side in "pn":
+        params[f"vlow_{side}_mv"] = probe[f"vlow_mid_{side}"] * 1e3
+        figures[f"vlow_kicked_{side}_mv"] = transient["vlow"][side] * 1e3
+        figures[f"chold_{side}_pf"] = probe[f"chold_{side}"] * 1e12
+        figures[f"leak_vlow_{side}_na"] = probe[f"leak_vlow_{side}"] * 1e9
 
     for cm in (0, 250, 500):
         params[f"offset_mv_cm{cm}"] = trim[f"offset_cm{cm}_mv"]
@@ -803,9 +893,13 @@ NOTES = {
     "bend_0": "sampled differential 60 ns after opening = bend_0 + bend_1 vd + bend_2 vd^2 "
               "+ bend_3 vd^3 (V), fitted over vd of -0.94 to 0.94 V",
     "leak_0_0": "leak_T_I is the DC current in A into the held P plate, positive charging it up, "
-                "with the plate at T/10 V and the input at I/10 V. It includes the off switch, "
-                "its junctions and the comparator's input.",
+                "with the plate at T mV and the input at I/10 V. It includes the off switch, "
+                "its junctions and the comparator's input, with the switch gate at vlow_p_mv. "
+                "The model interpolates log current along the plate axis.",
     "cds_ff": "capacitance across the off switch from the input to the held plate at 100 kHz, fF",
+    "vlow_p_mv": "hold level of each switch gate in mV at which the leakage was taken: the level "
+                 "the core transient reads where the held plates are first read, moved by half "
+                 "its drift over bit 9 to bit 0, from the current into it and its capacitance",
     "offset_mv_cm0": "untrimmed comparator offset and trim step in mV, from the trim fixture. "
                      "comp_p is high when topp - topn lies above the trip point, which is "
                      "offset + (word - 15.5) * step and rises with the word.",
@@ -890,8 +984,23 @@ def environment():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, help="parameter file (default $SIGNOFF_DIR/params.txt)")
+    parser.add_argument("--sweep", type=Path, metavar="PARAMS",
+                        help="instead, the leakage near 0 V at the hold level of this parameter file, into --out")
     arguments = parser.parse_args()
     paths, workdir, vdd, vref = environment()
+    if arguments.sweep:
+        try:
+            found = leakage_sweep(paths, workdir / "sweep", vdd, vref, read_params(arguments.sweep))
+        except BlockRunError as error:
+            print(f"model_params: {error}", file=sys.stderr)
+            return 1
+        corner = os.environ.get("SIGNOFF_CORNER", "?")
+        text = (f"# generated by make leakage-sweep: current into the held P plate at corner {corner}, "
+                f"input {CM:g} V, switch gates at the hold level of {arguments.sweep.name}\n"
+                "# plate_v current_a\n" + "".join(f"{top:.4f} {current:.6e}\n" for top, current in found))
+        (arguments.out or workdir / "model_leakage_sweep.txt").write_text(text)
+        print(text, end="")
+        return 0
     out = arguments.out or workdir / "params.txt"
     try:
         values = measure_all(paths, workdir / "blocks", vdd, vref)

@@ -198,15 +198,15 @@ def test_falling_edges_only():
 
 def sweep(drop=None, repeat=None, shift=0.0):
     top, vin, current = [], [], []
-    for t in range(mp.LEVELS):
+    for t in mp.PLATE_MV:
         for i in range(mp.LEVELS):
             if (t, i) == drop:
                 continue
-            top.append(0.1 * t)
-            vin.append(0.1 * i + shift + 1e-6)
-            current.append(1e-12 * (i - t) + 1e-15 * t)
+            top.append(1e-3 * t + shift)
+            vin.append(0.1 * i + 1e-6)
+            current.append(1e-12 * (100 * i - t) + 1e-15 * t)
     if repeat:
-        top.append(0.1 * repeat[0])
+        top.append(1e-3 * repeat[0])
         vin.append(0.1 * repeat[1])
         current.append(0.0)
     return top, vin, current
@@ -214,14 +214,15 @@ def sweep(drop=None, repeat=None, shift=0.0):
 
 def test_leakage_table():
     table = mp.leakage(*sweep())
-    assert len(table) == 121
+    assert len(table) == 29 * 11
     # plate low, input high: current flows into the plate
-    assert table[0, 10] == pytest.approx(10e-12)
-    assert table[10, 0] == pytest.approx(-10e-12 + 10e-15)
-    assert table[3, 7] == pytest.approx(4e-12 + 3e-15)
+    assert table[0, 10] == pytest.approx(1000e-12)
+    assert table[1000, 0] == pytest.approx(-1000e-12 + 1000e-15)
+    assert table[30, 7] == pytest.approx(670e-12 + 30e-15)
+    assert table[300, 7] == pytest.approx(400e-12 + 300e-15)
 
 
-@pytest.mark.parametrize("broken", [{"drop": (4, 9)}, {"repeat": (2, 2)}, {"shift": 0.03}])
+@pytest.mark.parametrize("broken", [{"drop": (40, 9)}, {"repeat": (20, 2)}, {"shift": 0.005}])
 def test_broken_sweep_fails(broken):
     with pytest.raises(BlockRunError):
         mp.leakage(*sweep(**broken))
@@ -335,7 +336,7 @@ def test_file_round_trip(tmp_path):
 
 
 def test_file_names():
-    assert len(mp.PARAMETER_NAMES) == 18 + 4 + 11 + 5 + 121 + 1 + 6 + 4 + 1
+    assert len(mp.PARAMETER_NAMES) == 18 + 4 + 11 + 5 + 29 * 11 + 1 + 6 + 4 + 1 + 2
     for name in ["c_p_8_ff", "c_n_0_ff", "cp_n_ff", "ron_10", "bend_3", "leak_10_0",
                  "offset_mv_cm250", "step_mv_cm0", "noise_density_nv", "finger_delvto_mv"]:
         assert name in mp.PARAMETER_NAMES
@@ -343,7 +344,7 @@ def test_file_names():
 
 def test_missing_parameter_fails():
     values = every_parameter()
-    del values["leak_3_7"]
+    del values["leak_30_7"]
     with pytest.raises(BlockRunError):
         mp.format_params(values)
 
@@ -454,11 +455,11 @@ def test_stopped_run_is_made_again_with_a_tighter_ceiling(tmp_path, monkeypatch)
 def test_run_that_stops_at_every_ceiling_fails(tmp_path, monkeypatch):
     deck = tmp_path / "core.sp"
     deck.write_text("tran 10n 3950n\n")
-    fake = FakeRun([STOPPED] * 3)
+    fake = FakeRun([STOPPED] * 4)
     monkeypatch.setattr(mp.subprocess, "run", fake)
     with pytest.raises(BlockRunError, match="Timestep too small"):
         mp.ngspice(deck, tmp_path)
-    assert fake.decks == ["core.sp", "core_ceiling0.9.sp", "core_ceiling0.8.sp"]
+    assert fake.decks == ["core.sp", "core_ceiling0.9.sp", "core_ceiling0.8.sp", "core_ceiling0.5.sp"]
 
 
 def test_clean_run_is_made_once(tmp_path, monkeypatch):
