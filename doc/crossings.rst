@@ -180,6 +180,69 @@ sampler bench, and then put a sampler node 5% above VDD. Both were mended
 0.3 um), and the figures above are from the mended tree. Every other block
 worked at every crossing.
 
+Sampler with its hold drive
+---------------------------
+
+With the hold drive (the switch gate held at vlow in hold and kicked
+below vss) the sampler bench was run again at every crossing, on the tree
+of commit 0fdbf67 (``signoff sim crossings/crossings.toml sampler`` at the
+five crossings, schematic). Its figures there replace the sampler's figures above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Stress ratio
+     - Kick (mV)
+     - vlow drift (mV)
+     - Droop full (LSB)
+     - Droop swing (LSB)
+     - On-resistance spread
+   * - slow_hot
+     - 1.0486
+     - 26.9
+     - 0.5
+     - 0.006
+     - 0.028
+     - 23.9%
+   * - fast_hot_low
+     - 1.0467
+     - 26.5
+     - 7.5
+     - 0.53
+     - 1.76
+     - 47.6%
+   * - fast_cold_high
+     - 1.0478
+     - 32.5
+     - 1.0
+     - 0.002
+     - 0.003
+     - 20.3%
+   * - slow_mos_fast_passives
+     - 1.0487
+     - 17.5
+     - 0.4
+     - 0.002
+     - 0.023
+     - 39.0%
+   * - fast_mos_slow_passives
+     - 1.0472
+     - 32.7
+     - 7.5
+     - 0.26
+     - 0.99
+     - 23.1%
+
+Every sampler device stays within VDD + 5% and vlow within 10 mV over a
+hold at every crossing. The droop is still worst at fast_hot_low, where
+it was 0.75 and 2.63 LSB with the gate at vss. The on-resistance spread of
+47.6% at fast_hot_low comes from the droop case that tracks first after
+the bench's long hold from its operating point (395 ohm at 0.5 V, against
+358 ohm in the sweep). After such a hold at ff, 85 C and 1.08 V the boot
+capacitor holds 0.99 V, as the failure notes explain. Over the sweep alone
+the spread there is 35%.
+
 Common-mode edges
 -----------------
 

@@ -4,9 +4,10 @@ kotsar datasheet
 kotsar is a 10-bit, 250 kS/s, fully differential successive-approximation
 ADC, delivered as a hard macro for IHP SG13G2. It runs from one 1.2 V supply
 and a 1.0 V reference and is meant to stay on in the sensor hub of a
-battery-powered device, so the whole macro is held under 10 uW at
-typical (6.92 uW with the mapped controller, about 9.65 uW with the routed
-one, see Power).
+battery-powered device, where its power limit is 10 uW at typical. The
+power row passes with the controller mapped to kit cells, but the macro
+with the controller as routed, with its clock wire, is at least 10.5 uW
+(see Power).
 
 The inputs are sampled on the top plates of two binary capacitor arrays
 through bootstrapped switches. The first comparison is made with no
@@ -121,7 +122,7 @@ set at -0.5 dBFS of that range.
 Performance
 -----------
 
-Every figure below comes from the CI run of commit 0b55dac on a fresh clone
+Every figure below comes from the CI run of commit c01ed8b on a fresh clone
 (`signoff run signoff/kotsar.toml` and `signoff/comparator.toml`), except
 where a model run is named. The corners are tt (1.2 V, 27 C), slow (ss,
 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
@@ -152,13 +153,13 @@ common modes. The source column says what was simulated:
      - at most 1.5 LSB
      - 0.41
      - 0.45
-     - 0.73
+     - 0.46
      - extracted, 8 inputs
    * - conversion
      - at most 2 LSB
      - 0.35
      - 0.43
-     - 0.75
+     - 0.52
      - extracted, near-Nyquist sine
    * - conversion_typical
      - at most 2 LSB
@@ -168,7 +169,7 @@ common modes. The source column says what was simulated:
      - whole macro
    * - power
      - at most 10 uW
-     - 6.92
+     - 7.27
      -
      -
      - whole macro
@@ -198,15 +199,15 @@ common modes. The source column says what was simulated:
      - model task, then extracted, 5 samples
    * - sndr (dB)
      - at least 58
-     - 59.9 to 60.8
-     - 60.4 to 61.1
-     - 57.6 to 58.6, missed
+     - 60.2 to 60.8
+     - 60.7 to 61.2
+     - 59.5 to 60.0
      - model, 8 samples
    * - sndr_stretch (dB)
      - at least 60
      - as sndr
      - as sndr
-     - as sndr
+     - 59.5 to 60.0, missed
      - model, 8 samples
    * - model_agreement
      - at most 2 LSB
@@ -258,38 +259,50 @@ common modes. The source column says what was simulated:
    * - sampler_bend (LSB)
      - at most 0.25
      - 0.16
-     - 0.10
-     - 0.15
+     - 0.09
+     - 0.17
      - schematic
    * - sampler_droop_full (LSB)
      - at most 0.25
-     - 0.006
-     - 0.0006
-     - 0.56, missed
+     - 0.002
+     - 0.0007
+     - 0.31, missed
      - schematic
    * - sampler_droop_swing (LSB)
      - at most 0.25
-     - 0.033
-     - 0.007
-     - 2.18, missed
+     - 0.018
+     - 0.008
+     - 1.17, missed
      - schematic
    * - sampler_ron (ohm)
      - at most 500
-     - 296
-     - 423
-     - 267
+     - 301
+     - 433
+     - 269
      - schematic
    * - sampler_ron_variation (%)
      - at most 30
-     - 17.8
-     - 33.1, missed
-     - 22.9
+     - 19.1
+     - 36.7, missed
+     - 23.3
      - schematic
    * - sampler_stress_ratio
      - at most 1.05 of vdd
-     - 1.035
-     - 1.045
-     - 1.033
+     - 1.047
+     - 1.047
+     - 1.046
+     - schematic
+   * - sampler_kick_depth (of vdd)
+     - at least 0.02 at fast
+     - 0.025 (printed)
+     - 0.019 (printed)
+     - 0.025
+     - schematic
+   * - sampler_kick_drift (mV)
+     - at most 10
+     - 0.5
+     - 0.4
+     - 9.1
      - schematic
    * - dac_settling (ns)
      - at most 100
@@ -331,13 +344,13 @@ common modes. The source column says what was simulated:
      - at most 2
      - 0
      - 1
-     - 1
+     - 0
      - extracted and model
    * - transfer_hd3 (dBc)
      - printed
      - -77.4
      - -71.6
-     - -69.7
+     - -77.6
      - extracted
 
 The comparator noise is an estimate, because ngspice has no periodic noise
@@ -359,7 +372,7 @@ Offset before and after trim, 20 mismatch samples at each corner:
 
 The model's spectrum at fast, the corner with the lowest SNDR, with the
 nominal parameter set (`tb/model.py --params model/params_fast.txt`, SNDR
-58.5 dB, SFDR 67.0 dB):
+59.8 dB, SFDR 68.8 dB):
 
 .. image:: plots/model_spectrum.png
 
@@ -384,42 +397,46 @@ conversions at 1.015 times the converter's range, after the trim task.
      - 0
      - model, nominal parameters, commit cee6471
    * - fast
-     - -0.66 LSB (code 32)
-     - -0.87 LSB (code 63)
+     - +0.46 LSB (code 255)
+     - -0.43 LSB (code 127)
      - 0
-     - model, nominal parameters, commit cee6471
+     - model, nominal parameters, commit 5854738
 
 .. image:: plots/model_linearity_tt.png
 
 .. image:: plots/model_linearity_fast.png
 
-At fast the narrow codes sit at 31, 63, 127, 896 and 960 and the INL saws
-in steps of 64 codes. They come from the off switch's leakage at 85 C while
+At fast the narrowest codes sit at 127, 960, 896, 255, 31 and 63, within
+-0.38 to -0.43 LSB. They come from the off switch's leakage at 85 C while
 the plates are held near the rails, the same effect as the sampler's droop
-rows.
+rows, and were -0.87 LSB at code 63 with the switch gate at vss in hold
+(commit cee6471).
 
 Power
 -----
 
-.. list-table:: Power at tt, 250 kS/s (whole macro, CI run of commit 0b55dac)
+.. list-table:: Power at tt, 250 kS/s (whole macro, CI run of commit c01ed8b)
    :header-rows: 1
 
    * - Part
      - Power
    * - vdd: samplers, drivers, comparator, controller and interface buffers
-     - 6.46 uW
+     - 6.81 uW
    * - vref: DAC charge
      - 0.46 uW
    * - total
-     - 6.92 uW
+     - 7.27 uW
 
 The extracted comparator takes 320 to 520 fJ a decision, about 1 uW of the
 vdd share. The controller in the whole-macro run is the RTL mapped to 126
 kit cells without a clock tree. The routed controller has 214 cells with
 its clock tree and buffers. Simulated alone as transistors at tt over a
 conversion, it draws 7.37 uW against 4.64 uW for the mapped one (same
-deck, run outside CI, wiring not extracted), so the macro with the drawn
-controller comes to about 9.65 uW before wire loads. OpenSTA with the
+deck, run outside CI, wiring not extracted), and its SPEF holds 86.3 fF of
+clock-net wire, another 0.50 uW. The macro with the controller as routed
+is therefore at least 10.5 uW, over the limit. The samplers' hold drive
+adds 0.35 uW to the whole-macro figure (6.92 uW in the CI run of commit
+0b55dac, before it). OpenSTA with the
 typical Liberty puts the routed controller at 12.8 uW (flops 8.6 uW, clock
 tree 3.3 uW).
 
@@ -442,9 +459,9 @@ Area
    * - two DACs, 512 units a side
      - about 6920 um^2
      - estimate: 2 x 2 um MIM units at a 2.6 um pitch (MIM.b), 4096 um^2 of MIM alone, no routing
-   * - two samplers
-     - about 420 um^2
-     - estimate: MIM area of the boot and gate capacitors, 417 um^2, plus small devices
+   * - two samplers with their hold drives
+     - about 5000 um^2
+     - estimate: MIM area of the boot, gate, delay, kick and hold capacitors, 4965 um^2, plus small devices
    * - drivers and interface buffers
      - about 200 um^2
      - estimate: 22 kit buffers (163 um^2) and 18 driver inverters
@@ -452,6 +469,32 @@ Area
 Only the comparator and the controller are drawn. The other figures are
 estimates from device areas and leave out wiring and spacing between
 blocks.
+
+Sampler
+-------
+
+Each input is sampled by a bootstrapped NMOS switch with a PMOS beside it.
+While sample is high the boot capacitor holds the switch gate about 0.9
+VDD above the input, so the on-resistance over 0 to 1 V runs from 218 ohm
+(fast) to 433 ohm (slow). The held value matches the input about 0.4 to
+0.5 ns before the sample pin falls through mid-rail, because the switch
+opens on the pin's own edge (model/params_*.txt, aperture_ns, which the
+model carries).
+
+In hold the switch gate is pulled to a local level vlow instead of vss,
+because at 85 C an off switch with its gate at vss leaks a few nanoamperes
+whenever its plate is near 0 V, which is where a conversion walks the
+plates. vlow sits on a 3.2 pF capacitor. It stays tied to vss until a
+delayed copy of sample lets go, 10 to 40 ns after the switch opens, so the
+gate's charge goes to vss, and is then kicked below vss through a 76 fF
+capacitor, by 0.025 VDD, so that no device sees more than VDD + 5%. The
+kick halves the leakage at fast. The sampler's own figures are in the
+block table above (schematic, sampler bench).
+
+After a hold of many microseconds at fast and hot with 1.08 V, such as a
+long reset, the boot capacitor sits at about 0.99 V, and the first tracking
+phase that follows has about 10% more on-resistance. The conversions after
+it are not affected.
 
 Trim
 ----
@@ -461,8 +504,10 @@ tt, with words 15 and 16 half a step either side of the untrimmed offset.
 The production trim is the task in model/kotsar_trim.sv. With both inputs
 tied to vref/2 it makes one conversion for each trim bit, from the MSB
 down, and keeps the bit when the code is 512 or more, so five conversions
-(20 us) find the word. The word is written to the trim pins and stays
-there. On transistors the word the task finds on the model leaves the code
+find the word. The task holds the tester for eight conversions, about
+32 us: one that settles the shorted inputs, the five of the search and two
+with the chosen word, whose code it returns. The word is written to the
+trim pins and stays there. On transistors the word the task finds on the model leaves the code
 within one code of 512 in the trimmed bench (5 samples at tt). The range of
 15.5 steps covers the largest untrimmed offset of every sample with at
 least 5.7 mV to spare.
@@ -490,24 +535,23 @@ model agrees with the transistors within 1 code at every corner.
 Known limits
 ------------
 
-These rows miss the specification's limits, each after the attempts kept
+These figures miss their limits, each after the attempts kept
 in the design's failure notes, and stand in the pending list of the
 sign-off:
 
-- The held top plates droop at fast (85 C), 0.56 LSB with the DAC walking
-  the plates and 2.18 LSB with the input swung to the opposite full scale
-  during hold, against 0.25 LSB, through the off switch's leakage. This is
-  what holds SNDR at fast to 57.6 to 58.6 dB over 8 samples (model, third
-  harmonic -64 to -68 dBc), against 58 dB, and narrows codes near the rails
-  (DNL -0.87 LSB).
-- The switch's on-resistance varies by 33.1% over 0 to 1 V at slow,
+- The held top plates droop at fast (85 C), 0.31 LSB with the DAC walking
+  the plates and 1.17 LSB with the input swung to the opposite full scale
+  during hold, against 0.25 LSB, through the off switch's leakage. The
+  hold drive halves that leakage, and a deeper kick would put the
+  sampler's devices over VDD + 5% as tracking starts. SNDR at fast meets
+  its row (see the table above).
+- The switch's on-resistance varies by 36.7% over 0 to 1 V at slow,
   against 30%.
 - The trim step follows kT/q of the weak-inversion pair, so it runs from
   0.54 mV at slow to 1.26 mV at fast over the samples, against 0.7 to
   1.1 mV. Offset after trim stays within 0.55 mV at every corner.
 - The power row is judged with the controller mapped to kit cells without
-  its clock tree. With the routed controller the macro comes to about
-  9.65 uW at tt before wire loads, within 4% of the 10 uW limit. The 38
-  flops are clocked every cycle, because clock gates stopped the transistor
-  runs of the controller in ngspice, and they take most of it.
+  its clock tree. With the routed controller and the 86.3 fF of its clock
+  wire the macro is at least 10.5 uW at tt, over the 10 uW limit. The 38
+  flops are clocked every cycle and take most of it.
 - The sign-off run takes longer than its 30-minute aim in CI.

@@ -292,3 +292,93 @@ E1 to E6 are its findings.
        (extracted comparator, tt, no mismatch). fp and fn carry 29.179 and
        29.198 fF in the extraction.
      - signoff/comparator.toml (DRC, LVS, decision time) and the trim bench.
+
+Review of the third landing
+---------------------------
+
+The tree with the model, the trim task, the controller's benches and flow
+and the datasheet was read again as a design review, together with the plan
+for the sampler's hold drive, the clock-gated controller judged as routed,
+the first conversion after reset and the drawn analog core. Beside the
+reading, the model was run at fast with its leakage table scaled, the held
+switch's leakage was swept in 10 mV steps, and the routed controller's SPEF
+was summed by net. F1, F2 and G1 to G5 are its findings. G1, G3 and G4
+belong to the controller and G5 to the drawn DAC, and none of those parts is
+built yet, so their rows name the pending item that stands for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The routed controller's SPEF holds 86.3 fF of clock-net wire, 0.50 uW
+       at 4 MHz and 1.2 V on top of the 9.65 uW estimate for the macro with
+       the routed controller, so the macro as drawn is at least 10.15 uW
+       against 10 uW. The datasheet said it was held under 10 uW.
+     - high
+     - The datasheet now says what is known: the power row passes on the
+       mapped controller, and the drawn macro is over the limit until the
+       controller is clock-gated and the row judged on what is routed.
+     - The power row on the system bench; power_routed in the pending list
+       until the row is judged on the routed controller with its wire.
+   * - F2
+     - The model read its leakage table linearly on a 0.1 V grid of plate
+       voltage, where the off current falls by e every 40 mV or so. At fast
+       and 0.5 V input it gave 2.61, 2.31, 1.72 and 1.13 nA at plate
+       voltages of 20, 30, 50 and 70 mV against 1.86, 1.41, 0.84 and
+       0.49 nA simulated.
+     - medium
+     - The table is taken every 10 mV up to 0.2 V and every 0.1 V above,
+       and the model interpolates log current along the plate axis where
+       both points carry the same sign.
+     - tests/test_model.py compares the model's leakage with a 10 mV sweep
+       at fast from 0 to 0.2 V (tests/cases/model_leakage_sweep_fast.txt,
+       made by make leakage-sweep), within 10%, and checks the log read on
+       an exponential table. The sndr row at fast.
+   * - G1
+     - The routed controller cannot run inside the whole-macro deck within
+       CI (it stopped at 11.6 and 13.6 us after 40 and 50 minutes).
+     - high
+     - Not built yet. The system bench is to run the whole macro with the
+       mapped controller beside a deck of the routed controller with its
+       wire, and sum the two.
+     - power_routed in the pending list.
+   * - G2
+     - In hold the switch gate's charge (32 to 57 fC) would land on the hold
+       level vlow and undo its kick, leaving it between -19 and +12 mV.
+     - high
+     - vlow stays tied to vss through MTIE until a delayed copy of sample
+       (late_b, 10 to 40 ns) lets go, and only then is kicked. The gate and
+       boot charge of the opening go to vss through MTIE. The hold
+       capacitor is sized for the leakage of MT, MM and MTIE, and every
+       device of the hold drive is in the stress check.
+     - The sampler bench prints vlow at the start and end of every bend
+       and droop hold at every corner (rows sampler_kick_depth and
+       sampler_kick_drift), and the stress ratio at every corner and at the
+       crossings.
+   * - G3
+     - The plan's 3 uW for the clock-gated controller is out of reach.
+     - low
+     - Targets of 4 uW for the routed controller and 6.5 uW for the macro.
+     - Not built yet (power_routed).
+   * - G4
+     - Without the reset conversion the first conversion tracks for five
+       cycles and no bench checks it.
+     - low
+     - Not built yet. The controller still holds the samplers off for one
+       whole conversion after reset, and the first valid code comes from the
+       conversion after it, which tracks for six cycles.
+     - The logic bench checks that no valid code follows a conversion that
+       did not track; first_conversion in the pending list.
+   * - G5
+     - A ring of unconnected MIM units around the drawn DAC would fail LVS
+       and leave floating nodes.
+     - low
+     - To be drawn with both plates on vss and as dummy instances in the
+       schematic, when the DAC is drawn.
+     - cdac_layout in the pending list.

@@ -164,6 +164,104 @@ Spread of the on-resistance at slow
   than VDD + 5% leaves, or a switch whose threshold does not follow the
   input.
 
+Hold drive: off current of MT into the hold level
+  With the switch gate pulled to vlow instead of vss, every device whose
+  off current ends on the gate node charges vlow. MT, 3 um at 0.13 um,
+  leaks 11.2 nA at ff and 85 C with its gate at its source and 1.38 V
+  across (a DC operating point of the device alone), MM 1.7 nA and a 1 um
+  tie at +55 mV 1.6 nA, so the planned 0.8 pF would drift by about 40 mV
+  over the 2.25 us from bit 9 to bit 0. MT at 0.2 and 0.3 um leaks 2.5 and 1.3 nA, but the switch gate
+  then lags boot_p as the switch opens and MN2's gate to source reached
+  1.056 and 1.085 of VDD. MT is 3.6 um at 0.15 um (about 7 nA), MM stays
+  at 0.13 um, because 0.3 um raised gate_mid's bump at the opening to
+  1.072 of VDD at slow, and the hold capacitor is 3.2 pF. vlow then moves
+  by 9.1 mV over a hold at fast (`signoff sim signoff/kotsar.toml sampler
+  --corner fast`, schematic).
+
+Hold drive: floating hold level latched the boot loop
+  Released from vss, vlow is held only by leakage, and the DC operating
+  point of the benches found the sampler with its gate at 0.79 V and vlow
+  at 0.49 V: MN2 on, boot_g held low, MT on, and MC feeding the loop
+  through MR, MD and the tie. A diode clamp on vlow did not remove that
+  state. MKH, a diode-connected NMOS from the late-hold signal release to
+  boot_g, holds MT off late in hold, and the operating point now finds the
+  gate at vlow. A device from vdd to boot_g instead put 1.41 V across it as
+  boot_g dips below vss at the opening.
+
+Hold drive: weak tie hung the gate early in hold
+  MTIE is in series with the gate's discharge path until the delay lets
+  go. With 0.5 and 1 um the gate stopped at 0.5 V at fast, and with 2 um
+  at 0.24 V at slow, because boot_p was dragged low through MT, MK stayed
+  off and boot_g floated below vss, so MT stayed on against the discharge.
+  With 3 um, in 2 of the 16 samplers of the 8 mismatch samples at fast the
+  hold level started 34 mV above vss and stayed above it after the kick
+  (+7.9 and +9.3 mV halfway through the hold, from the model bench's block
+  runs). MTIE is 3 um, and MKE, a diode-connected NMOS from the delay node
+  late_b to boot_g, pulls boot_g up from a few nanoseconds into hold.
+  Every sampler of the 8 samples now holds -25.2 to -28.7 mV halfway
+  through the hold at fast.
+
+Hold drive: release of the tie
+  The first tie driver took the slow delay node directly and was
+  referenced to vlow. While the node rose, its PMOS and NMOS conducted
+  together into vlow and left it at +9 mV before the kick. Two inverters
+  (release_b, release) now give the tie driver a sharp edge. A 0.5 um long
+  MHN coupled the tie 50 mV below vlow as tracking started (1.076 of VDD
+  on MHP), so MHN is at minimum length.
+
+Hold drive: kick limited by the start of tracking
+  The kick was planned at 0.045 VDD. As tracking starts, MN1 pulls boot_g
+  from VDD to vss before MD has let go of the gate, and the gate dips
+  20 to 30 mV below vlow through MT, MK and MN2. With kicks of 0.039,
+  0.047 and 0.034 VDD the gate to VDD of MR, MC, MT and MK reached 1.064
+  (CKICK 5.7 um over 26 um, MT 3 um at 0.2 um), 1.067 (8.3 um over 36 um,
+  MT 3 um at 0.15 um) and 1.060 (7 um over 36 um, MT 4 um at 0.2 um) of
+  VDD at fast. An NMOS from vdd to kick driven by sample, to
+  undo the kick sooner, gave 1.048 against 1.049 and was left out. The
+  kick is 7.6 um over 46 um, 0.025 VDD (32.4 mV at fast, 29.8 at tt), and
+  the stress ratio is 1.046 to 1.047 at the corners and 1.047 to 1.049 at
+  the crossings. The switch then leaks about half of what it leaks with
+  its gate at vss (1.71 against 3.20 nA at plate 0 V and input 0.5 V in
+  the block runs at fast), not the third that 0.045 VDD would have given.
+  With that the model at fast gives 59.5 to 60.0 dB over the 8 samples.
+
+Hold drive at slow
+  At slow the gate still hangs at about 0.2 V for 15 to 18 ns after the
+  switch opens, until MKE lifts boot_g, so vlow is 6 mV above vss when the
+  tie lets go and the kick reaches 20 mV (0.019 VDD). The leakage at slow
+  is a thousandth of that at fast, so the depth row is judged at fast
+  only.
+
+Hold drive after a long hold at fast and low supply
+  At ff, 85 C and 1.08 V, the DC operating point of a long hold has the
+  switch gate at 0.48 V, vlow at 0.38 V and the boot capacitor at 0.99 V,
+  because MKH pulls boot_g only to release less a threshold and MT stays
+  partly on. All nodes stay within the supply. The first tracking phase
+  after it has 395 ohm at 0.5 V against 358 ohm once the boot capacitor
+  is charged (the droop case of the sampler bench at that crossing).
+  After the first conversion the hold drive is back in its normal state.
+
+Spread of the on-resistance with the hold drive
+  With the hold drive the on-resistance at slow runs from 316 to 433 ohm,
+  a spread of 36.7% against 33.1% before, and 39.0% at the slow MOS, fast
+  passives crossing. The same bench with the hold and kick capacitors
+  shrunk to 1 um gave 32.7%, so the spread follows the hold capacitors'
+  part in the boot loop at the start of tracking. The row stays in the
+  pending list with the new figure.
+
+Droop with the hold drive
+  With the gate at vlow the held plates droop at fast by 0.31 LSB with the
+  DAC walking the plates and 1.17 LSB with the input swung to the
+  opposite full scale, against 0.56 and 2.18 LSB with the gate at vss, and
+  at the fast and hot crossing at 1.08 V by 0.53 and 1.76 LSB. Both rows
+  stay in the pending list.
+
+Sampler bench stopped on the comparator's tail
+  With the hold drive the on-resistance sweep at tt stopped with "timestep
+  too small" on the idle comparator's tail as a switch opened, at its 5 ns
+  step. At 4, 2.5 and 2 ns it ran. The sweep now runs at 2 ns, the step of
+  the bend sweep, which has the same sampling pulses.
+
 Comparator
 ----------
 
@@ -543,6 +641,15 @@ DAC settling read through the plate's drift
   waveforms read 5.3, 10.1 and 6.1 ns at tt, slow and fast. The drift
   itself is judged by the sampler's droop rows.
 
+System bench with the hold drive
+  With the sampler's hold drive the system bench stopped with "timestep too
+  small" on the comparator's tail at 6.9 us with its 1 ns ceiling. Copies
+  of the deck run side by side by ngspice at 0.8, 0.85, 0.95 and 1.2 ns
+  stopped at 12.4, 2.9, 5.4 and 7.1 us, also on the tail, and 0.9
+  and 1.1 ns ran to the end with the same codes (0.35 LSB, gain 1.022) and
+  power (7.27 uW, 0.35 uW more than without the hold drive). The deck now
+  runs at 1.1 ns.
+
 Model parameters
 ----------------
 
@@ -619,6 +726,26 @@ Looser time-step tolerance moved a bend point
   sampled point at zero input moved by 0.058 LSB and the bend residual read
   0.058 LSB against 0.005 LSB with the default. The transient keeps the
   default trtol.
+
+Leakage table read linearly
+  The model read the held plate's leakage linearly on a 0.1 V grid of
+  plate voltage, where the off current falls by e every 40 mV or so. At
+  fast and 0.5 V input it gave 2.61, 2.31, 1.72 and 1.13 nA at 20, 30, 50
+  and 70 mV against 1.86, 1.41, 0.84 and 0.49 nA simulated. Log
+  interpolation alone on the 0.1 V grid, with the hold drive, was 16%
+  high at 70 mV and up to twice the sweep between 0.1 and 0.2 V, where the
+  current falls below 0.1 nA and wanders by about 20 pA from one 10 mV
+  step to the next (also with the comparator's tail held by a source and
+  with reltol 1e-6 and abstol 1e-15). The table is now taken every 10 mV
+  up to 0.2 V and every 0.1 V above (319 DC points, about 5 s more), with
+  log interpolation between points, and it matches a separate 10 mV sweep
+  at fast within 1.9%.
+
+Core transient stopped at slow with the hold drive
+  The block runs' core transient at slow stopped with "timestep too small"
+  on the comparator's tail at 3.566 us, as the kick fell, at 1, 0.9 and
+  0.8 of its step ceiling, and ran at 0.5 and 0.3. The reruns now go on
+  to 0.5.
 
 Controller flow
 ---------------

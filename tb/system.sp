@@ -63,10 +63,12 @@ xloadv loadv valid bench vss sg13g2_buf_1
 * with buffered trim drivers the sparse solver runs to the end at tt with a
 * 0.7, 0.9 or 1 ns ceiling, and at 1 ns with a 1e12 ohm shunt on every node,
 * while 0.6 ns, 0.8 ns, 0.8 ns with the shunt and KLU at 0.8 ns stopped
-* between 2.1 and 16.0 us, each on the comparator's tail. The deck keeps the
-* sparse solver at 1 ns. The failure notes, Whole converter, keep the runs.
+* between 2.1 and 16.0 us, each on the comparator's tail. With the sampler's
+* hold drive 1 ns stopped at 6.9 us, and of 0.8 to 1.2 ns only 0.9 and 1.1 ns
+* ran to the end, with the same figures. The deck uses the sparse solver at
+* 1.1 ns. The failure notes, Whole converter, keep the runs.
 .control
-tran 1n 16.8u 0 1n
+tran 1n 16.8u 0 1.1n
 meas tran vdd_current avg vdd#branch from=4.625u to=16.625u
 meas tran vref_current avg vref_source#branch from=4.625u to=16.625u
 let power_vdd = -vdd_current * v(vdd)[0] * 1e6

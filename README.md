@@ -13,7 +13,9 @@ trim.
 
 Every analog block is built as transistors. The comparator, with its trim
 bank and SR latch, is drawn in Magic and every bench that uses it simulates
-its extracted netlist. The sampler, the DACs and their drivers are still
+its extracted netlist. In hold each sampling switch has its gate kicked
+below vss, which halves its leakage at 85 C where the conversion walks the
+held plates toward 0 V. The sampler, the DACs and their drivers are still
 schematics with estimated wire loads. The conversion controller runs either
 through d_cosim (Verilator) or as kit standard cells simulated as
 transistors.
@@ -68,7 +70,7 @@ full-scale test tones are set at -0.5 dBFS of the measured range.
 
 ## Results
 
-Every figure below was made by the `.ci/run` of commit 0b55dac on a fresh
+Every figure below was made by the `.ci/run` of commit c01ed8b on a fresh
 clone with an empty HOME on 2026-12-25, that is by `signoff run` of
 signoff/kotsar.toml and signoff/comparator.toml; the per-corner values are
 from build/signoff/kotsar/spec/values.csv. The comparator is simulated from
@@ -81,16 +83,16 @@ figures for an integrator, with the plots.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| dc_linearity | at most 1.5 LSB | 0.41 | 0.45 | 0.73 | transfer |
-| conversion | at most 2 LSB | 0.35 | 0.43 | 0.75 | sine |
+| dc_linearity | at most 1.5 LSB | 0.41 | 0.45 | 0.46 | transfer |
+| conversion | at most 2 LSB | 0.35 | 0.43 | 0.52 | sine |
 | conversion_typical | at most 2 LSB | 0.35 (fitted gain 1.022) | | | system |
-| power | at most 10 uW | 6.92 (VDD 6.46, VREF 0.46) | | | system |
+| power | at most 10 uW | 7.27 (VDD 6.81, VREF 0.46) | | | system |
 | decision_time | at most 50 ns | 12.5 to 15.5 | 21.5 to 32.0 | 8.5 to 9.7 | decision, over 0, 0.25 and 0.5 V |
 | offset_trimmed | within 1.2 mV | -0.37 to 0.39 | -0.36 to 0.36 | -0.52 to 0.55 | trim, 20 samples |
 | offset_untrimmed | printed | -4.19 to 3.24 | -3.75 to 3.32 | -5.06 to 3.39 | trim, 20 samples (mV) |
 | trim_code | at most 1 code | 0 to 1 | | | trimmed, 5 samples |
-| sndr | at least 58 dB | 59.9 to 60.8 | 60.4 to 61.1 | 57.6 to 58.6, missed | model, 8 samples |
-| sndr_stretch | at least 60 dB | as sndr | | | model, 8 samples |
+| sndr | at least 58 dB | 60.2 to 60.8 | 60.7 to 61.2 | 59.5 to 60.0 | model, 8 samples |
+| sndr_stretch | at least 60 dB | as sndr | as sndr | 59.5 to 60.0, missed | model, 8 samples |
 | model_agreement | at most 2 LSB | 1 | 1 | 1 | transfer |
 | logic_bench | 0 | 0 (72 codes checked) | | | logic (RTL) |
 | logic_reset | 0 | 0 | | | reset (RTL) |
@@ -102,26 +104,28 @@ The rows of our own hold the block targets and the review's findings.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| sampler_bend | at most 0.25 LSB | 0.16 | 0.10 | 0.15 |
-| sampler_droop_mid | at most 0.25 LSB | 0.0002 | 0.0001 | 0.0004 |
-| sampler_droop_full | at most 0.25 LSB | 0.006 | 0.0006 | 0.56, missed |
-| sampler_droop_swing | at most 0.25 LSB | 0.033 | 0.007 | 2.18, missed |
-| sampler_ron | at most 500 ohm | 296 | 423 | 267 |
-| sampler_ron_variation | at most 30% | 17.8 | 33.1, missed | 22.9 |
-| sampler_stress | at most 1.386 V at fast | | | 1.364 |
-| sampler_stress_ratio | at most 1.05 of VDD | 1.035 | 1.045 | 1.033 |
+| sampler_bend | at most 0.25 LSB | 0.16 | 0.09 | 0.17 |
+| sampler_droop_mid | at most 0.25 LSB | 0.0005 | 0.0002 | 0.0004 |
+| sampler_droop_full | at most 0.25 LSB | 0.002 | 0.0007 | 0.31, missed |
+| sampler_droop_swing | at most 0.25 LSB | 0.018 | 0.008 | 1.17, missed |
+| sampler_ron | at most 500 ohm | 301 | 433 | 269 |
+| sampler_ron_variation | at most 30% | 19.1 | 36.7, missed | 23.3 |
+| sampler_stress | at most 1.386 V at fast | | | 1.381 |
+| sampler_stress_ratio | at most 1.05 of VDD | 1.047 | 1.047 | 1.046 |
+| sampler_kick_depth | at least 0.02 of VDD at fast | 0.025 (printed) | 0.019 (printed) | 0.025 |
+| sampler_kick_drift | at most 10 mV | 0.5 | 0.4 | 9.1 |
 | dac_settling | at most 100 ns | 5.3 | 10.2 | 6.1 |
 | decision_trip | within 0.98 mV | 0.48 to 0.49 | 0.37 to 0.38 | 0.60 to 0.62 |
 | trim_step_cm500 | 0.7 to 1.1 mV | 0.69 to 1.07, missed | 0.54 to 0.81, missed | 0.81 to 1.26, missed |
 | trim_step_cm0 | 0.7 to 1.1 mV | 0.68 to 1.05, missed | 0.56 to 0.86, missed | 0.79 to 1.24, missed |
 | trim_step_spread | at most 10% | 1.8 to 6.7 | 2.3 to 8.1 | 1.5 to 6.4 |
 | offset_cm_shift | at most 1 mV | up to 0.14 | up to 0.14 | up to 0.10 |
-| transfer_gain, sine_gain | 0.9 to 1.05 | 1.021, 1.021 | 1.020, 1.021 | 1.023, 1.023 |
-| transfer_hd3 | printed | -77.4 dBc | -71.6 dBc | -69.7 dBc |
+| transfer_gain, sine_gain | 0.9 to 1.05 | 1.021, 1.021 | 1.020, 1.021 | 1.022, 1.023 |
+| transfer_hd3 | printed | -77.4 dBc | -71.6 dBc | -77.6 dBc |
 | trim_range_margin | printed | 8.1 to 15.9 mV | 5.7 to 11.6 mV | 9.8 to 19.2 mV |
 | system_gain | 0.9 to 1.05 | 1.022 | | |
-| sine_model_agreement | at most 2 LSB | 0 | 1 | 1 |
-| sndr_nominal | at least 58 dB | 60.6 | 61.0 | 58.5 |
+| sine_model_agreement | at most 2 LSB | 0 | 1 | 0 |
+| sndr_nominal | at least 58 dB | 60.6 | 61.0 | 59.8 |
 | comparator_noise | at most 300 uV (estimate) | 184 | 148 | 243 |
 | logic_bench_routed, logic_reset_routed | 0 | 0, 0 | | |
 
@@ -135,10 +139,14 @@ mapped netlist of flow/synth.tcl (126 kit cells, no clock tree). The routed
 controller has 214 cells. `make controller-power` writes it as kit cells
 (flow/routed_spice.tcl) and runs it alone at tt in tb/controller_power.sp,
 where it draws 7.37 uW against 4.64 uW for the mapped netlist in the same
-deck, so the macro with the drawn controller comes to about 9.65 uW before
-wire loads. OpenSTA with the typical Liberty gives 12.8 uW for the routed
-controller. The system bench does not run the routed netlist yet, so this
-stands open in signoff/pending (power_routed).
+deck. Its SPEF holds another 86.3 fF of clock-net wire, 0.50 uW at 4 MHz
+and 1.2 V, so the macro as drawn is at least 10.5 uW at tt (7.27 - 4.64 +
+7.37 + 0.50), over the limit, although the power row passes on the mapped
+controller. The sampler's hold drive added 0.35 uW to the system bench's
+figure (6.92 uW in the CI run of 0b55dac, before it). OpenSTA with the
+typical Liberty gives 12.8 uW for the routed controller. The system bench
+does not run the routed netlist yet, so this stands open in
+signoff/pending (power_routed).
 
 The drawn comparator (signoff/comparator.toml, SIGNOFF PASS) is clean in
 the kit's DRC deck, matches its schematic in LVS, and covers 4308 um^2
@@ -152,12 +160,12 @@ output nets carry the drawn wiring.
 The system bench runs the controller as 38 kit flops, all clocked every
 cycle, because ngspice stops the deck with "timestep too small" after a NaN
 at clock edges of gated kit cells (doc/failures.rst, Whole converter). With
-the present comparator the sparse solver with a 1 ns ceiling runs it to the
+the present comparator the sparse solver with a 1.1 ns ceiling runs it to the
 end, and any change to the controller, the analog cells or the deck needs
 the system bench rerun. The same kind of stop, with a NaN on the idle
 comparator's tail, can hit the block runs of the model and the converter
 decks, so the command benches make a run that stops that way again with the
-step ceiling times 0.9 and then 0.8, and say so in their logs.
+step ceiling times 0.9, 0.8 and then 0.5, and say so in their logs.
 
 Each converter bench simulates the controller in one of these forms:
 
@@ -197,7 +205,11 @@ follows the conversion step by step:
   its noise estimate ($dist_normal, seeded).
 - While held, each plate moves with the off switch's leakage at its own and
   its input's voltage, and follows the input through the switch's
-  drain-source capacitance.
+  drain-source capacitance. The leakage table is taken with the switch
+  gate at its hold level, every 10 mV of plate voltage up to 0.2 V and
+  every 0.1 V above, and is read in log current along the plate axis,
+  because the off current falls by e every 40 mV or so where the late bits
+  hold their plates.
 
 Every parameter is read from one file, written by the block runs of
 tb/model_params.py at the same corner and mismatch sample (`signoff` passes
@@ -210,7 +222,14 @@ make model-tone                      # tone at every corner from model/params_*.
 python3 tb/model.py --params model/params_tt.txt --workdir build/model/tt
 make model-linearity LINEARITY_CORNER=fast   # code density test, about 16 minutes
 make plots RUN=build/signoff         # datasheet plots from a signoff run
+make leakage-sweep                   # 10 mV leakage sweep at fast for the model's test
 ```
+
+tests/test_model.py holds the model's leakage at fast within 10% of a
+separate 10 mV sweep of the held plate from 0 to 0.2 V, with the gates at
+the hold level of model/params_fast.txt. Both files are generated, so after
+a change to the sampler run `make model-params` and then `make
+leakage-sweep`.
 
 The code density test runs outside CI, because its 262144 conversions take
 about 16 minutes a corner on one core. The model bench's +tone_step_ns
@@ -325,39 +344,34 @@ The PDK is IHP SG13G2 under PDK_ROOT.
 
 ## Run time
 
-Times of the `.ci/run` of commit 0b55dac on a fresh clone with an empty
-HOME, on 2026-12-25, on one eight-core machine; times vary from machine to
-machine by a third or more. The two configurations run side by side,
-signoff/kotsar.toml on every core with one ngspice thread a run and
-signoff/comparator.toml on two. The whole `.ci/run` took 36.2 minutes
-(2170 s, 145 minutes of CPU). From minute 19 on, up to six single-thread
-ngspice runs of our own shared the machine with it, while fewer than eight
-of its own runs were left.
-The `.ci/run` of commit 41cb21e, which adds the datasheet and the
-controller power deck, was green as well and took 45.1 minutes, with three
-single-thread ngspice runs of our own beside it for the whole run, so its
-time is not the one of record.
+Times of the `.ci/run` of commit c01ed8b on a fresh clone with an empty
+HOME, on 2026-12-25, on one eight-core machine with nothing else running:
+34.8 minutes of wall time and 174 minutes of CPU (user 172.6, sys 1.9, from
+`time .ci/run`). Times vary from machine to machine by a third or more. The
+two configurations run side by side, signoff/kotsar.toml on every core with
+one ngspice thread a run and signoff/comparator.toml on two.
 
 | Bench | Runs in `signoff run` | Minutes each |
 |---|---|---|
-| transfer | 3 corners | 7.9 to 8.7 |
-| trim | 20 samples at 3 corners | 0.17 to 0.69 |
-| decision | 3 corners x 3 common modes | 0.35 to 0.49 |
-| system | tt | 27.0, started 5.2 minutes into the kotsar run |
-| model | 8 samples and the nominal run at 3 corners | 0.52 to 1.30 |
-| trimmed | 5 samples at tt | 2.5 to 2.7 |
-| sine | 3 corners | 6.1 to 7.0 |
-| sampler | 3 corners | 1.4 to 1.8 |
+| system | tt | 29.1, started at once |
+| transfer | 3 corners | 8.2 to 9.1 |
+| sine | 3 corners | 8.2 to 9.3 |
+| trimmed | 5 samples at tt | 3.3 to 3.6 |
+| model | 8 samples and the nominal run at 3 corners | 0.9 to 1.5 |
+| trim | 20 samples at 3 corners | 0.16 to 0.71 |
+| decision | 3 corners x 3 common modes | 0.25 to 0.42 |
+| sampler | 3 corners | 2.4 to 2.7 |
 | dac_settle | 3 corners | under 0.1 |
-| flow | once, two cores | 1.2 |
+| flow | once, two cores | 1.4 |
 | logic, reset and their routed runs | once each | under 0.1 |
-| faults of kotsar.toml | sampler, model and controller faults | 3.0 for the check, after the rows |
-| comparator.toml | DRC, LVS, decision, rules, 2 faults | 2.7 for the rows, 3.9 for the faults |
+| faults of kotsar.toml | sampler, model and controller faults | 4.7 for the check, after the rows |
+| comparator.toml | DRC, LVS, decision, rules, 2 faults | 2.2 for the rows, 3.9 for the faults |
 
-signoff starts the runs in the order of the rows, and the locked rows come
-first, so the system bench waits behind the transfer, trim and decision
-runs. It is the longest run and sets the time, so CI stays above its 30
-minutes. signoff/pending lists that as ci_time, with the attempts.
+The spec check of kotsar.toml took 29.1 minutes, the length of the system
+bench, and the faults 4.7 minutes after it, so the run is over its
+30-minute aim, and its CPU time is over the 130 minutes that a machine
+with two cores would need to stay under CI's 120-minute limit.
+signoff/pending lists that as ci_time, with the attempts.
 
 ## Files
 
