@@ -185,7 +185,7 @@ Sampler with its hold drive
 
 With the hold drive (the switch gate held at vlow in hold and kicked
 below vss) the sampler bench was run again at every crossing, on the tree
-of commit 0fdbf67 (``signoff sim crossings/crossings.toml sampler`` at the
+of commit 87ac8cf (``signoff sim crossings/crossings.toml sampler`` at the
 five crossings, schematic). Its figures there replace the sampler's figures above.
 
 .. list-table::

@@ -122,7 +122,7 @@ set at -0.5 dBFS of that range.
 Performance
 -----------
 
-Every figure below comes from the CI run of commit c01ed8b on a fresh clone
+Every figure below comes from the CI run of commit a4133ce on a fresh clone
 (`signoff run signoff/kotsar.toml` and `signoff/comparator.toml`), except
 where a model run is named. The corners are tt (1.2 V, 27 C), slow (ss,
 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
@@ -307,8 +307,8 @@ common modes. The source column says what was simulated:
    * - dac_settling (ns)
      - at most 100
      - 5.3
-     - 10.2
-     - 6.1
+     - 10.1
+     - 6.0
      - schematic
    * - trim_step_cm500 (mV)
      - 0.7 to 1.1
@@ -400,7 +400,7 @@ conversions at 1.015 times the converter's range, after the trim task.
      - +0.46 LSB (code 255)
      - -0.43 LSB (code 127)
      - 0
-     - model, nominal parameters, commit 5854738
+     - model, nominal parameters, commit d2ea2b7
 
 .. image:: plots/model_linearity_tt.png
 
@@ -415,7 +415,7 @@ rows, and were -0.87 LSB at code 63 with the switch gate at vss in hold
 Power
 -----
 
-.. list-table:: Power at tt, 250 kS/s (whole macro, CI run of commit c01ed8b)
+.. list-table:: Power at tt, 250 kS/s (whole macro, CI run of commit a4133ce)
    :header-rows: 1
 
    * - Part

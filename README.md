@@ -70,7 +70,7 @@ full-scale test tones are set at -0.5 dBFS of the measured range.
 
 ## Results
 
-Every figure below was made by the `.ci/run` of commit c01ed8b on a fresh
+Every figure below was made by the `.ci/run` of commit a4133ce on a fresh
 clone with an empty HOME on 2026-12-25, that is by `signoff run` of
 signoff/kotsar.toml and signoff/comparator.toml; the per-corner values are
 from build/signoff/kotsar/spec/values.csv. The comparator is simulated from
@@ -114,7 +114,7 @@ The rows of our own hold the block targets and the review's findings.
 | sampler_stress_ratio | at most 1.05 of VDD | 1.047 | 1.047 | 1.046 |
 | sampler_kick_depth | at least 0.02 of VDD at fast | 0.025 (printed) | 0.019 (printed) | 0.025 |
 | sampler_kick_drift | at most 10 mV | 0.5 | 0.4 | 9.1 |
-| dac_settling | at most 100 ns | 5.3 | 10.2 | 6.1 |
+| dac_settling | at most 100 ns | 5.3 | 10.1 | 6.0 |
 | decision_trip | within 0.98 mV | 0.48 to 0.49 | 0.37 to 0.38 | 0.60 to 0.62 |
 | trim_step_cm500 | 0.7 to 1.1 mV | 0.69 to 1.07, missed | 0.54 to 0.81, missed | 0.81 to 1.26, missed |
 | trim_step_cm0 | 0.7 to 1.1 mV | 0.68 to 1.05, missed | 0.56 to 0.86, missed | 0.79 to 1.24, missed |
@@ -344,31 +344,31 @@ The PDK is IHP SG13G2 under PDK_ROOT.
 
 ## Run time
 
-Times of the `.ci/run` of commit c01ed8b on a fresh clone with an empty
-HOME, on 2026-12-25, on one eight-core machine with nothing else running:
-34.8 minutes of wall time and 174 minutes of CPU (user 172.6, sys 1.9, from
-`time .ci/run`). Times vary from machine to machine by a third or more. The
-two configurations run side by side, signoff/kotsar.toml on every core with
-one ngspice thread a run and signoff/comparator.toml on two.
+Times of the `.ci/run` of commit a4133ce on a fresh clone with an empty
+HOME, on 2026-12-25, on one eight-core machine with other simulation runs
+beside it: 35.7 minutes of wall time and 168 minutes of CPU (user 165.9, sys
+2.0, from `time .ci/run`). Times vary from machine to machine by a third or
+more. The two configurations run side by side, signoff/kotsar.toml on every
+core with one ngspice thread a run and signoff/comparator.toml on two.
 
 | Bench | Runs in `signoff run` | Minutes each |
 |---|---|---|
-| system | tt | 29.1, started at once |
-| transfer | 3 corners | 8.2 to 9.1 |
-| sine | 3 corners | 8.2 to 9.3 |
-| trimmed | 5 samples at tt | 3.3 to 3.6 |
-| model | 8 samples and the nominal run at 3 corners | 0.9 to 1.5 |
-| trim | 20 samples at 3 corners | 0.16 to 0.71 |
-| decision | 3 corners x 3 common modes | 0.25 to 0.42 |
-| sampler | 3 corners | 2.4 to 2.7 |
+| system | tt | 30.9, started at once |
+| transfer | 3 corners | 12.3 to 12.6 |
+| sine | 3 corners | 12.1 to 12.6 |
+| trimmed | 5 samples at tt | 4.0 to 5.2 |
+| model | 8 samples and the nominal run at 3 corners | 0.9 to 2.5 |
+| trim | 20 samples at 3 corners | 0.13 to 0.67 |
+| decision | 3 corners x 3 common modes | 0.25 to 0.38 |
+| sampler | 3 corners | 2.1 |
 | dac_settle | 3 corners | under 0.1 |
-| flow | once, two cores | 1.4 |
+| flow | once, two cores | 1.3 |
 | logic, reset and their routed runs | once each | under 0.1 |
-| faults of kotsar.toml | sampler, model and controller faults | 4.7 for the check, after the rows |
-| comparator.toml | DRC, LVS, decision, rules, 2 faults | 2.2 for the rows, 3.9 for the faults |
+| faults of kotsar.toml | sampler, model and controller faults | 3.7 for the check, after the rows |
+| comparator.toml | DRC, LVS, decision, rules, 2 faults | 3.2 for the rows, 6.3 for the faults |
 
-The spec check of kotsar.toml took 29.1 minutes, the length of the system
-bench, and the faults 4.7 minutes after it, so the run is over its
+The spec check of kotsar.toml took 30.9 minutes, the length of the system
+bench, and the faults 3.7 minutes after it, so the run is over its
 30-minute aim, and its CPU time is over the 130 minutes that a machine
 with two cores would need to stay under CI's 120-minute limit.
 signoff/pending lists that as ci_time, with the attempts.
