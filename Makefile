@@ -20,7 +20,7 @@ include $(wildcard mk/*.mk)
 clean:
 	rm -rf build
 
-test:
+test: all
 	python3 -m pytest -q tests
 
 # Crossings of the specification's ranges, run once outside CI. Both runs are

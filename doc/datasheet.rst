@@ -4,10 +4,10 @@ kotsar datasheet
 kotsar is a 10-bit, 250 kS/s, fully differential successive-approximation
 ADC, delivered as a hard macro for IHP SG13G2. It runs from one 1.2 V supply
 and a 1.0 V reference and is meant to stay on in the sensor hub of a
-battery-powered device, where its power limit is 10 uW at typical. The
-power row passes with the controller mapped to kit cells, but the macro
-with the controller as routed, with its clock wire, is at least 10.5 uW
-(see Power).
+battery-powered device, where its power limit is 10 uW at typical. With
+the controller clock-gated and taken as routed, with its wire, the macro
+comes to about 8.0 uW, an estimate while the whole-macro run stops in
+ngspice (see Power).
 
 The inputs are sampled on the top plates of two binary capacitor arrays
 through bootstrapped switches. The first comparison is made with no
@@ -38,9 +38,12 @@ the low half. The code is loaded and valid pulses for one cycle on the edge
 that starts the next conversion, so a code is ready 4 us after its sampling
 instant and is held for a whole conversion.
 
-After reset the samplers stay off for one whole conversion while their boot
-capacitors charge, and the first valid code comes from the conversion after
-that. No code is lost afterwards.
+Reset holds the samplers off and every bottom plate at vref, and the boot
+capacitors charge in nanoseconds while it does, so the first conversion
+after reset gives a valid code. It tracks for five cycles instead of six,
+because sample is loaded from the next count. Its valid rises on the 18th
+rising clock edge after rst_n is released, 4.25 to 4.5 us at 4 MHz, and its
+sampling instant is the 8th. No code is lost afterwards.
 
 Pins
 ----
@@ -415,30 +418,33 @@ rows, and were -0.87 LSB at code 63 with the switch gate at vss in hold
 Power
 -----
 
-.. list-table:: Power at tt, 250 kS/s (whole macro, CI run of commit a4133ce)
+The power at tt is the sum of two transistor runs: the whole macro with the
+controller mapped to kit cells on a supply of its own, for the analog and
+reference share, and the routed controller alone as kit cells with one
+capacitor a net from its extraction, driven with the decisions of a busy
+input. Only the second runs to the end at present.
+
+.. list-table:: Power at tt, 250 kS/s (runs outside CI, see the note below)
    :header-rows: 1
 
    * - Part
      - Power
-   * - vdd: samplers, drivers, comparator, controller and interface buffers
-     - 6.81 uW
+   * - routed controller with its wire, one conversion
+     - 5.47 uW
+   * - vdd without the controller: samplers, drivers, comparator, interface buffers
+     - 2.0 to 2.3 uW (partial runs)
    * - vref: DAC charge
-     - 0.46 uW
+     - 0.33 to 0.43 uW (partial runs)
    * - total
-     - 7.27 uW
+     - about 8.0 uW
 
-The extracted comparator takes 320 to 520 fJ a decision, about 1 uW of the
-vdd share. The controller in the whole-macro run is the RTL mapped to 126
-kit cells without a clock tree. The routed controller has 214 cells with
-its clock tree and buffers. Simulated alone as transistors at tt over a
-conversion, it draws 7.37 uW against 4.64 uW for the mapped one (same
-deck, run outside CI, wiring not extracted), and its SPEF holds 86.3 fF of
-clock-net wire, another 0.50 uW. The macro with the controller as routed
-is therefore at least 10.5 uW, over the limit. The samplers' hold drive
-adds 0.35 uW to the whole-macro figure (6.92 uW in the CI run of commit
-0b55dac, before it). OpenSTA with the
-typical Liberty puts the routed controller at 12.8 uW (flops 8.6 uW, clock
-tree 3.3 uW).
+The whole-macro run with the clock-gated controller stops in ngspice with
+"timestep too small" at every setting tried, between 1.6 and 10.1 us of its
+12.8 us, so its shares are averages up to the stop, and the power row stands
+unmeasured in the sign-off's pending list. The controller has 203 cells as
+routed, and OpenSTA with the typical Liberty puts it at 5.38 uW. Its target
+was 4 uW. The extracted comparator takes 320 to 520 fJ a decision, about
+1 uW of the vdd share.
 
 Area
 ----
@@ -454,7 +460,7 @@ Area
      - 4308 um^2
      - drawn layout (comparator.area_um2)
    * - controller
-     - 3531 um^2 of cells, 18807 um^2 of die
+     - 3502 um^2 of cells, 17566 um^2 of die
      - routed by the stock flow at 30% utilisation
    * - two DACs, 512 units a side
      - about 6920 um^2
@@ -520,12 +526,16 @@ and vinp, vinn and vref as real ports. It runs the controller's RTL inside,
 so it makes the macro's own sequence, and carries the unit capacitors'
 mismatch, the top-plate gain loss, the sampler's on-resistance and bend,
 droop and feedthrough in hold, and the comparator's offset, trim step and
-noise estimate at the present common mode. Every parameter is read from a
-file. The nominal sets for tt, slow and fast are in model/params_*.txt:
+noise estimate at the present common mode. The controller instantiates the
+kit's clock gate, so the kit's cell models are read as libraries. Every
+parameter is read from a file. The nominal sets for tt, slow and fast are in
+model/params_*.txt:
 
 ::
 
-   iverilog -g2012 -o kotsar.vvp rtl/kotsar_ctrl.sv model/kotsar.sv your_bench.sv
+   cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+   iverilog -g2012 -o kotsar.vvp -l $cells/sg13g2_stdcell.v -l $cells/sg13g2_udp.v \
+     rtl/kotsar_ctrl.sv model/kotsar.sv your_bench.sv
    vvp kotsar.vvp +kotsar_params=model/params_tt.txt +kotsar_seed=1
 
 or, for the tone of this sheet, `python3 tb/model.py --params

@@ -303,8 +303,8 @@ the first conversion after reset and the drawn analog core. Beside the
 reading, the model was run at fast with its leakage table scaled, the held
 switch's leakage was swept in 10 mV steps, and the routed controller's SPEF
 was summed by net. F1, F2 and G1 to G5 are its findings. G1, G3 and G4
-belong to the controller and G5 to the drawn DAC, and none of those parts is
-built yet, so their rows name the pending item that stands for them.
+belong to the controller and G5 to the drawn DAC, which is not built yet, so
+its row names the pending item that stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -324,8 +324,9 @@ built yet, so their rows name the pending item that stands for them.
      - The datasheet now says what is known: the power row passes on the
        mapped controller, and the drawn macro is over the limit until the
        controller is clock-gated and the row judged on what is routed.
-     - The power row on the system bench; power_routed in the pending list
-       until the row is judged on the routed controller with its wire.
+     - The power row, judged on the routed controller with its wire since
+       the controller was clock-gated. It stands unmeasured in the pending
+       list while the system bench's macro deck stops (G1).
    * - F2
      - The model read its leakage table linearly on a 0.1 V grid of plate
        voltage, where the off current falls by e every 40 mV or so. At fast
@@ -344,10 +345,17 @@ built yet, so their rows name the pending item that stands for them.
      - The routed controller cannot run inside the whole-macro deck within
        CI (it stopped at 11.6 and 13.6 us after 40 and 50 minutes).
      - high
-     - Not built yet. The system bench is to run the whole macro with the
-       mapped controller beside a deck of the routed controller with its
-       wire, and sum the two.
-     - power_routed in the pending list.
+     - The system bench is a command bench (tb/system.py) that runs the
+       whole macro with the mapped controller on a supply of its own beside
+       tb/controller_power.sp, the routed controller as kit cells with one
+       capacitor a net from 6_final.spef, and sums the two. make signoff
+       builds the routed netlist and its SPEF first.
+     - The power row. The routed controller's deck runs to the end at
+       5.47 uW, but the macro deck stops with "timestep too small" with the
+       clock-gated controller, so power, conversion_typical and system_gain
+       stand unmeasured in the pending list (failure notes, System bench
+       with the clock-gated controller). tests/test_system.py checks the
+       sum, a missing or garbled figure and a deck that stops.
    * - G2
      - In hold the switch gate's charge (32 to 57 fC) would land on the hold
        level vlow and undo its kick, leaving it between -19 and +12 mV.
@@ -365,16 +373,27 @@ built yet, so their rows name the pending item that stands for them.
      - The plan's 3 uW for the clock-gated controller is out of reach.
      - low
      - Targets of 4 uW for the routed controller and 6.5 uW for the macro.
-     - Not built yet (power_routed).
+       The controller has a gate a bit, one for the output register and one
+       on the inverted clock for comp_clk, and nine flops on the free-running
+       clock.
+     - The rows power_logic and power_gated. The routed controller draws
+       5.47 uW at tt with its wire (203 cells, 5.38 uW from OpenSTA at the
+       typical Liberty), over its 4 uW target, and the macro about 8.0 uW.
    * - G4
      - Without the reset conversion the first conversion tracks for five
        cycles and no bench checks it.
      - low
-     - Not built yet. The controller still holds the samplers off for one
-       whole conversion after reset, and the first valid code comes from the
-       conversion after it, which tracks for six cycles.
-     - The logic bench checks that no valid code follows a conversion that
-       did not track; first_conversion in the pending list.
+     - The reset conversion is gone. Reset and the two synchronizer cycles
+       after it hold the samplers off and the plates at vref, and the first
+       conversion tracks cycles 1 to 5 and counts. The transfer, sine,
+       trimmed and system decks count it and are one conversion shorter.
+     - The logic bench checks the first code after every reset against its
+       reference, its five tracking cycles and dp and dn low from reset to
+       the first capture, after pulses of 1 ns, one cycle and ten cycles
+       asserted while tracking, in bit 9 and in bit 0, and fails a pulse
+       that did not land in its phase. tests/test_logic.py plants a
+       controller whose decision flops lose their reset and one whose
+       counter comes out of reset at 15.
    * - G5
      - A ring of unconnected MIM units around the drawn DAC would fail LVS
        and leave floating nodes.

@@ -482,6 +482,36 @@ Clock gates in the kit-cell controller
   with the decision low. All 38 flops are clocked every cycle, against 10 in
   the Gray-count controller, which costs about 3.5 uW more at 4 MHz (28 more flops at about 0.13 uW each).
 
+Gated decision flops as one vector
+  With a clock gate a bit, the decision and taken flops of every bit were
+  written as bits of two vectors from nine always_ff blocks, each on its own
+  gated clock. Verilator stopped vlnggen with MULTIDRIVEN on both vectors.
+  Each bit now keeps its two flops as signals of its own generate block, and
+  the vectors are assigned from them.
+
+Verilator options through ngspice
+  vlnggen takes Verilator's options on ngspice's command line, and ngspice
+  read --top-module and -Wno-... as its own and stopped. The options now
+  follow a --, which ends ngspice's own.
+
+Runt pulse on comp_clk in the routed netlist
+  comp_clk was compare & ~clk. With the clock gates in place the flow's
+  clock tree fed the NOR that makes it from a leaf behind eight delay
+  buffers, and the compare flop from a shorter one, so comp_clk pulsed for
+  a moment on the edge where compare rises. The routed logic bench counted
+  11 comparisons in every conversion and reported 191 failures. comp_clk now
+  comes from a clock gate on the inverted clock, whose latch holds compare
+  while clk is low, ANDed with compare so that reset still takes it low at
+  once. The flow times the gate's enable against its own setup and hold.
+
+Reset test blind to an unreset output register
+  The reset test passed a controller whose output register had no reset.
+  Before reset comp_clk went from 0 to unknown, the comparator model in the
+  test took that as a rising edge and gave a known decision, and the gates'
+  unknown clocks loaded it into the register. The model now leaves its
+  output unknown when its clock rises from unknown, and the case gives 10
+  unknown bits again.
+
 Late-decision test read the comparator too early
   The first run of the logic bench on the RTL (tb/logic/logic_bench.sv)
   failed 8 of its checks, all in the late-decision test. The test took the
@@ -650,6 +680,39 @@ System bench with the hold drive
   power (7.27 uW, 0.35 uW more than without the hold drive). The deck now
   runs at 1.1 ns.
 
+System bench with the clock-gated controller
+  With the controller's clock gates in the mapped netlist the macro deck of
+  the system bench (12.8 us, three conversions from reset) stopped with
+  "timestep too small" at a clock edge in every run, nearly always on the
+  comparator's tail. Runs by ngspice of that deck at tt, one each:
+
+  ==========================================  =====================
+  Setting                                     Stop
+  ==========================================  =====================
+  gear, reltol 1e-4, 1.1 ns (the deck's)      7.63 us
+  the same at 0.99, 0.88 and 0.55 ns          4.13, 1.88, 1.88 us
+  the same at 1.0, 1.05, 1.15, 1.2, 1.3 ns    6.38, 2.13, 6.63, 4.38, 3.38 us
+  abstol 1e-13 and vntol 1e-7, 1.1 ns         6.00 us
+  first order (maxord 1), 1.1 ns              10.13 us, after 42 minutes
+  trapezoidal, 1.1 ns                         4.00 us
+  reltol 1e-3, 1.1 ns                         3.38 us
+  rshunt 1e12, 0.88 ns                        2.38 us
+  cshunt 1e-16 and 1e-15, 1.1 ns              1.63 us, 6.00 us (on comp_p)
+  ==========================================  =====================
+
+  The routed controller's own deck stops the same way on the internal node
+  of a kit buffer (2.6 us over three conversions at 1.1 ns in one build of
+  the netlist, 2.04 us under trapezoidal integration, 4.88 us with first
+  order), but the deck of the final netlist ran three conversions to the end
+  at 1.1 ns (5.43 uW, 34 CPU minutes) and one conversion at 1.0, 1.1, 1.15
+  and 1.3 ns (5.47 uW within 0.001 uW, about 12 CPU minutes each), and
+  stopped at 1.05 and 1.2 ns. It now runs one conversion. The
+  macro deck is left at 1.1 ns and the system bench fails with the stop, so
+  power, conversion_typical and system_gain stand unmeasured in the
+  pending list. The partial macro runs give 2.0 to 2.3 uW from VDD without
+  the controller and 0.33 to 0.43 uW from VREF. The stops were not found to
+  follow one cell, and no setting ran the deck to the end.
+
 Model parameters
 ----------------
 
@@ -783,6 +846,28 @@ Power of the routed controller
   41cb21e with the include changed). The
   system bench still runs the mapped netlist, because the routed one adds
   88 cells to its 27 minutes and meets the same stops.
+
+Clock tree balanced against the gated flops
+  With the clock gates in the RTL, the flow's default clock tree balanced the
+  flops behind the gates against those on clk. It put a chain of delay
+  buffers and dummy loads on the free-running clock, 8 of them in the path
+  to comp_clk, and OpenSTA at the typical Liberty gave 20.9 uW for the
+  routed controller. The flow now builds one unbalanced tree of sg13g2_buf_2
+  with no dummy loads and leaves the skew to hold repair, which gives
+  5.38 uW with 0.099 ns of hold slack at fast.
+
+Gated clocks in OpenSTA's power
+  OpenSTA clocks every flop on every edge unless the gates' outputs are given
+  their own activity, so the typical power of the gated controller read
+  17.2 uW. flow/typical.tcl now gives each gate the pulses it passes in a
+  conversion (2 for a bit, 1 for the output register, 10 for comp_clk) and
+  stops if a gate has none.
+
+Partial average after a stopped run
+  After "timestep too small" batch ngspice still runs the control section,
+  and the controller deck printed averages of 3.4 to 4.8 uW over the part
+  before the stop. The deck now prints an error instead of a figure unless
+  the run reached the end, and tb/system.py fails a deck that stopped.
 
 Model linearity
 ---------------

@@ -27,8 +27,13 @@ export ROUTING_LAYER_ADJUSTMENT = 0.3
 
 # clock tree
 # The kit's Liberty limits a fanout to 8, the tree's leaves included.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# By default CTS balances the flops behind the clock gates against those on
+# clk with delay buffers and adds dummy loads, all on the free-running clock.
+# We build one unbalanced tree of sg13g2_buf_2 instead, which takes about a
+# fifth less power at typical, and leave the skew to hold repair.
+export CTS_ARGS = -sink_clustering_enable -sink_clustering_size 8 \
+                  -distance_between_buffers 100 -buf_list sg13g2_buf_2 \
+                  -no_insertion_delay -dont_use_dummy_load -repair_clock_nets
 
 # Decap cells break rule M1.b next to other cells, so fill only.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -24,11 +24,15 @@ build/flow/kotsar_ctrl_routed.v: $(FLOW_INPUTS)
 	  || { cat $(FLOW_REPORTS)/6_power_typ.rpt; echo "OpenSTA failed on the routed netlist"; exit 1; }
 	cp $(FLOW_RESULTS)/6_final.v $@
 
-# The routed controller as kit cells, and its power at tt, outside CI. The
-# system bench still simulates the mapped netlist of flow/synth.tcl.
+# The routed controller as kit cells with one capacitor a net from the SPEF,
+# for the system bench, and its power alone at tt outside CI. Callers run make
+# routed first, because this rule does not take the flow's lock.
 .PHONY: controller-power
-build/ctrl/kotsar_ctrl_routed.spice: build/flow/kotsar_ctrl_routed.v build/ctrl/kotsar_ctrl_cells.spice flow/routed_spice.tcl
+build/ctrl/kotsar_ctrl_routed.spice: build/flow/kotsar_ctrl_routed.v build/ctrl/kotsar_ctrl_cells.spice \
+                                     flow/routed_spice.tcl flow/wire_caps.py
+	rm -f $@
 	yosys -q -l build/ctrl/routed_spice.log -c flow/routed_spice.tcl
+	python3 flow/wire_caps.py $(FLOW_RESULTS)/6_final.spef build/ctrl/kotsar_ctrl_routed_nowire.spice $@
 
 controller-power:
 	$(MAKE) --no-print-directory routed

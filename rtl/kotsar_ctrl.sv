@@ -1,11 +1,17 @@
 // SAR conversion controller of kotsar.
 //
-// A 4-bit counter steps through the 16 cycles of a conversion: six cycles of
-// tracking with every bottom plate at vref, then ten comparisons, the first made
-// with no switching. Each decision of bits 9 to 1 is kept in one flop until the
-// end of the conversion. It drives dp directly, and dn once its taken flag is
-// set. The rising edge that starts the next conversion loads the result into
-// the output register, pulses valid and returns every plate to vref.
+// A 4-bit counter steps through the 16 cycles of a conversion: tracking with
+// every bottom plate at vref (cycles 1 to 5 after reset, 0 to 5 after that),
+// then ten comparisons, the first made with no switching. Each decision of
+// bits 9 to 1 is kept in one flop until the end of the conversion. It drives
+// dp directly, and dn once its taken flag is set. The rising edge that starts
+// the next conversion loads the result into the output register, pulses
+// valid and returns every plate to vref.
+//
+// Nine flops run on the free-running clock. The decision flops of each bit
+// and the output register sit behind the kit's clock gate, sg13g2_lgcp_1,
+// and see only the edges where they load or clear: two of sixteen for a bit,
+// one for the register. A gate on the inverted clock makes comp_clk.
 module kotsar_ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -28,7 +34,9 @@ module kotsar_ctrl (
 
   // reset synchronizer
   // Assertion is asynchronous, release is aligned to clk so the counter
-  // never sees a reset edge next to a clock edge.
+  // never sees a reset edge next to a clock edge. Reset holds the samplers
+  // off and every plate at vref, and the two cycles after it charge the boot
+  // capacitors, so the first conversion tracks and counts.
   logic reset_meta;
   logic reset_n;
 
@@ -37,28 +45,20 @@ module kotsar_ctrl (
     else        {reset_n, reset_meta} <= {reset_meta, 1'b1};
 
   // cycle counter
-  // live stays low for the first conversion after reset, which keeps the
-  // samplers off while their boot capacitors charge.
   logic [3:0] cycle;
   logic [3:0] cycle_next;
-  logic       live;
-  logic       live_next;
   logic       last;
 
   assign last       = cycle == LastCycle;
   assign cycle_next = cycle + 4'd1;
-  assign live_next  = live | last;
 
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
-      cycle <= '0;
-      live  <= 1'b0;
-    end else begin
-      cycle <= cycle_next;
-      live  <= live_next;
-    end
+    if (!reset_n) cycle <= '0;
+    else          cycle <= cycle_next;
 
   // sampler and comparator clock enables
+  // sample is loaded from the next count, so cycle 0 after reset does not
+  // track and the first conversion tracks for five cycles.
   logic compare;
 
   always_ff @(posedge clk or negedge reset_n)
@@ -67,49 +67,77 @@ module kotsar_ctrl (
       compare <= 1'b0;
       valid   <= 1'b0;
     end else begin
-      sample  <= live_next && cycle_next <= LastTrack;
-      compare <= live_next && cycle_next > LastTrack;
-      valid   <= live && last;
+      sample  <= cycle_next <= LastTrack;
+      compare <= cycle_next > LastTrack;
+      valid   <= last;
     end
 
-  // compare changes only on rising edges, while clk is high, so the AND
-  // cannot glitch
-  assign comp_clk = compare & ~clk;
+  // comparator clock
+  // The comparator evaluates in the low half of cycles 6 to 15. Its clock
+  // comes from a clock gate on the inverted clock, whose latch holds compare
+  // while clk is low, so no skew between the clock tree's leaves can cut a
+  // runt pulse from it. compare only rises while the gate's output is low
+  // and falls with it, so the AND adds no hazard and takes comp_clk low as
+  // soon as reset is asserted.
+  logic clk_n;
+  logic comp_gated;
 
-  // decision and taken flops
-  // Bit k + 1 is decided in cycle 14 - k and switches capacitor k. Each
+  assign clk_n = ~clk;
+
+  sg13g2_lgcp_1 comp_gate (.GATE(compare), .CLK(clk_n), .GCLK(comp_gated));
+
+  assign comp_clk = comp_gated & compare;
+
+  // decision and taken flops, one clock gate a bit
+  // Bit k + 1 is decided in cycle 14 - k and switches capacitor k. The gate
+  // of bit k passes the edge that ends that cycle, where the flops load, and
+  // the edge that ends cycle 15, where they clear. Its enable comes from the
+  // counter, which changes just after a rising edge, and the gate's latch
+  // takes it while clk is low, so the gated clock cannot glitch. Each
   // decision is registered once, so a late or unresolved comparator still
-  // switches exactly one side. Every flop runs on clk itself with an
-  // enable, because small kit-cell decks with clock gates stopped ngspice
-  // with "timestep too small" within 2 us. The taken flag and a decision of
-  // 1 change on the same edge, which can leave a short runt on dn.
+  // switches exactly one side. The taken flag and a decision of 1 change on
+  // the same edge, which can leave a short runt on dn.
   logic [8:0] decision;
   logic [8:0] taken;
 
   for (genvar k = 0; k < 9; k++) begin : gen_bit
     localparam logic [3:0] Decide = 4'(14 - k);
 
-    always_ff @(posedge clk or negedge reset_n)
+    logic decide;
+    logic bit_clk;
+
+    assign decide = cycle == Decide;
+
+    sg13g2_lgcp_1 gate (.GATE(decide | last), .CLK(clk), .GCLK(bit_clk));
+
+    logic decided;
+    logic took;
+
+    always_ff @(posedge bit_clk or negedge reset_n)
       if (!reset_n) begin
-        decision[k] <= 1'b0;
-        taken[k]    <= 1'b0;
-      end else if (last) begin
-        decision[k] <= 1'b0;
-        taken[k]    <= 1'b0;
-      end else if (live && cycle == Decide) begin
-        decision[k] <= comp_p;
-        taken[k]    <= 1'b1;
+        decided <= 1'b0;
+        took    <= 1'b0;
+      end else begin
+        decided <= decide & comp_p;
+        took    <= decide;
       end
+
+    assign decision[k] = decided;
+    assign taken[k]    = took;
   end
 
   assign dp = decision;
   assign dn = taken & ~decision;
 
-  // output register
+  // output register, behind its own gate
   // Loaded on the edge that ends cycle 15, while the decision flops still
   // hold their bits.
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n)          code <= '0;
-    else if (live && last) code <= {dp, comp_p};
+  logic code_clk;
+
+  sg13g2_lgcp_1 code_gate (.GATE(last), .CLK(clk), .GCLK(code_clk));
+
+  always_ff @(posedge code_clk or negedge reset_n)
+    if (!reset_n) code <= '0;
+    else          code <= {dp, comp_p};
 
 endmodule

@@ -1,25 +1,30 @@
-kotsar controller power: the routed controller alone as kit-cell transistors
+kotsar controller power: the routed controller with its wire as kit-cell transistors, one conversion from reset
 
-* The routed netlist as kit cells, written by flow/routed_spice.tcl after
-* make routed. Its wiring is not extracted, so wire loads are left out.
+* The routed netlist as kit cells with one capacitor a net from the flow's
+* SPEF, written by make build/ctrl/kotsar_ctrl_routed.spice.
 .include ../build/ctrl/kotsar_ctrl_routed.spice
 
 xctrl clk rst_n comp_p comp_n sample comp_clk
 + dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid vctrl vss kotsar_ctrl_cells
 
-* controller supply alone, everything else on the bench supply
+* supplies
+* The controller alone is on vctrl. The input buffers that the macro puts in
+* front of it are counted with the macro, so here they sit on the bench.
 vctrl vctrl 0 {vdd}
 vbench bench 0 {vdd}
 vss vss 0 0
 
-* clock, reset and decisions through kit buffers
+* clock and reset as the macro drives them
 vclk clk_in 0 pulse(0 {vdd} 125n 1n 1n 124n 250n)
-xclk clk clk_in bench vss sg13g2_buf_1
+xclk clk_pin clk_in bench vss sg13g2_buf_1
+xbuf_clkin clk clk_pin bench vss sg13g2_buf_2
 vrst rst_in 0 pwl(0 0 300n 0 301n {vdd})
-xrst rst_n rst_in bench vss sg13g2_buf_1
-* comp_p settles 40 ns after each falling edge and alternates every cycle,
-* which toggles the decision flops about as often as a busy input does
+xrst rst_pin rst_in bench vss sg13g2_buf_1
+xbuf_rstin rst_n rst_pin bench vss sg13g2_buf_1
+
+* decisions of a busy input
+* comp_p settles 40 ns after each falling edge and changes every cycle.
 vcomp comp_in 0 pulse(0 {vdd} 290n 1n 1n 249n 500n)
 xcompp comp_p comp_in bench vss sg13g2_buf_1
 xcompn comp_n comp_p bench vss sg13g2_inv_1
@@ -57,14 +62,25 @@ xlc1 lc1 code1 bench vss sg13g2_buf_1
 xlc0 lc0 code0 bench vss sg13g2_buf_1
 xlv lv valid bench vss sg13g2_buf_1
 
-* The first conversion after reset keeps the samplers off, so power is taken
-* over the second one. With the routed netlist ngspice stopped with
-* "timestep too small" at 1 ns (0.38 us) and 0.8 ns (5.38 us), and ran to the
-* end at 0.9 ns.
+* Power over the first conversion after reset, from half a cycle before its
+* first count to half a cycle after the edge that loads its code, so every
+* clock edge of a conversion falls inside once. The run of three conversions
+* gave 5.43 uW against 5.47 uW over the first, at three times the time. The
+* step is that of the system deck, so both power figures share one solver
+* setting. After "timestep too small" batch ngspice still runs the lines
+* below, and the average would cover only the part before the stop, so no
+* figure is printed unless the run reached the end.
+.save i(vctrl) v(vctrl) v(valid)
+
 .control
-tran 1n 8.8u 0 0.9n
-meas tran ctrl_current avg vctrl#branch from=4.625u to=8.625u
-let power = -ctrl_current * v(vctrl)[0] * 1e6
-echo "power_uw = $&power"
+tran 1n 4.8u 0 1.1n
+let last = time[length(time) - 1]
+if last < 4.75u
+  echo "error: the transient stopped at $&last s"
+else
+  meas tran ctrl_current avg vctrl#branch from=0.75u to=4.75u
+  let power = -ctrl_current * v(vctrl)[0] * 1e6
+  echo "power_uw = $&power"
+end
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Routing violations, worst slack over the flow's corners, cell count, area and typical power of the routed controller."""
+"""Routing violations, worst slack over the flow's corners and at the clock gates' enables, cell count, area and typical power of the routed controller."""
 
 import argparse
 import json
@@ -10,11 +10,14 @@ from pathlib import Path
 
 STAGE = "ihp-sg13g2/kotsar_ctrl/base"
 CORNERS = ("slow", "fast")
-CHECKS = ("setup", "hold")
+CHECKS = ("setup", "hold", "gate_setup", "gate_hold")
+GATE_CELL = "sg13g2_lgcp_1"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SLACK = re.compile(rf"^\s*({NUMBER})\s+slack \((MET|VIOLATED)\)\s*$")
 SECTION = re.compile(r"^corner (\S+) (\S+)$")
+PATH_PIN = re.compile(rf"^\s*{NUMBER}\s+{NUMBER} [v^] (\S+) \((\S+)\)$")
+ARRIVAL = re.compile(rf"^\s*{NUMBER}\s+data arrival time$")
 DRC_LINES = (re.compile(r"^violation type: \S.*$"), re.compile(r"^\s+srcs:.*$"),
              re.compile(rf"^\s+bbox = \(\s*{NUMBER},\s*{NUMBER}\s*\) - \(\s*{NUMBER},\s*{NUMBER}\s*\) on Layer \S+$"))
 ANTENNA_LINES = (re.compile(r"^Net: \S+$"), re.compile(r"^\s+Pin: +\S+ \(\S+\)$"), re.compile(r"^\s+Layer: \S+$"),
@@ -93,6 +96,8 @@ def corner_slacks(path):
     """Worst slack (ns) of each corner and check, from the report that flow/corners.tcl writes."""
     slacks = {}
     section = None
+    pin = None
+    endpoint = None
     for number, line in enumerate(read_text(path).splitlines(), 1):
         heading = SECTION.match(line)
         if heading:
@@ -109,6 +114,15 @@ def corner_slacks(path):
             continue
         if line.startswith("Corner:") and line.split()[1:] != [section[0]]:
             raise BadReport(f"line {number} of {path} holds a path of another corner in the {section[0]} section")
+
+        # The last pin before the first arrival time is where the data path ends.
+        if line.startswith("Startpoint:"):
+            pin = endpoint = None
+        elif endpoint is None and PATH_PIN.match(line):
+            pin = PATH_PIN.match(line).groups()
+        elif endpoint is None and ARRIVAL.match(line):
+            endpoint = pin or ("nothing", "")
+
         if "slack" in line and "(" in line:
             found = SLACK.match(line)
             if not found:
@@ -116,6 +130,11 @@ def corner_slacks(path):
             value = float(found.group(1))
             if found.group(1).startswith("-") != (found.group(2) == "VIOLATED"):
                 raise BadReport(f"line {number} of {path} gives slack {value} as {found.group(2)}")
+            if section[1].startswith("gate_") and (
+                    endpoint is None or not endpoint[0].endswith("/GATE") or endpoint[1] != GATE_CELL):
+                where = "no data path" if endpoint is None else f"{endpoint[0]} ({endpoint[1]})"
+                raise BadReport(f"line {number} of {path} gives a {section[1]} slack for {where}, "
+                                f"not for the GATE pin of a {GATE_CELL}")
             slacks[section].append(value)
 
     worst = {}
@@ -173,6 +192,8 @@ def measure(reports, logs):
         "antenna_violations": antenna,
         "setup_slack_ns": min(slacks[corner, "setup"] for corner in CORNERS),
         "hold_slack_ns": min(slacks[corner, "hold"] for corner in CORNERS),
+        "gate_setup_slack_ns": min(slacks[corner, "gate_setup"] for corner in CORNERS),
+        "gate_hold_slack_ns": min(slacks[corner, "gate_hold"] for corner in CORNERS),
     }
     for corner in CORNERS:
         for check in CHECKS:

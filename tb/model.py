@@ -16,6 +16,20 @@ import spectrum  # noqa: E402
 from trim_search import SearchError  # noqa: E402
 
 SOURCES = [ROOT / "rtl/kotsar_ctrl.sv", ROOT / "model/kotsar.sv", ROOT / "model/model_bench.sv"]
+# the kit's cell models, for the controller's clock gates
+KIT_MODELS = ("sg13g2_stdcell.v", "sg13g2_udp.v")
+
+
+def kit_models():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise ModelError("PDK_ROOT is not set, so the kit's cell models cannot be found")
+    folder = Path(pdk) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+    models = [folder / name for name in KIT_MODELS]
+    for path in models:
+        if not path.is_file():
+            raise ModelError(f"the kit's cell model {path} is missing")
+    return models
 BITS = 9
 
 # coherent tone: bin 509 of 1024 at 250 kS/s is 124.27 kHz
@@ -48,7 +62,8 @@ def full_scale(params, vref):
 
 def compile_model(workdir):
     target = Path(workdir) / "model.vvp"
-    command = ["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(target)] + [str(s) for s in SOURCES]
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(target)]
+    command += [f"-l{path}" for path in kit_models()] + [str(s) for s in SOURCES]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not target.exists():
         raise ModelError(f"iverilog failed:\n{result.stdout}{result.stderr}")

@@ -44,7 +44,7 @@ vtrim_low trim_low 0 0
 
 .save v(sample) v(valid) v(vinp) v(vinn) v(code9) v(code8) v(code7) v(code6) v(code5)
 + v(code4) v(code3) v(code2) v(code1) v(code0)
-.tran 1n 36.8u
+.tran 1n 32.8u
 
 .control
 run

@@ -24,15 +24,16 @@ vrst rst_in 0 pwl(0 0 300n 0 301n {vdd})
 xrst rst_n rst_in vdd vss sg13g2_buf_1
 
 * inputs: a new level in the middle of each hold, through 1 kOhm a side
-* Conversion n tracks from 4.625 + 4n us and samples 1.5 us later.
+* Conversion n samples at 2.125 + 4n us, and its level is set 0.5 us after
+* conversion n - 1 samples.
 .param cm=0.5
 .param d0=-0.875 d1=0.625 d2=-0.375 d3=0.125 d4=-0.125 d5=0.375 d6=-0.625 d7=0.875
-vinp_source vinp_in 0 pwl(0 {cm+d0/2} 6.625u {cm+d0/2} 6.635u {cm+d1/2} 10.625u {cm+d1/2} 10.635u {cm+d2/2}
-+ 14.625u {cm+d2/2} 14.635u {cm+d3/2} 18.625u {cm+d3/2} 18.635u {cm+d4/2} 22.625u {cm+d4/2} 22.635u {cm+d5/2}
-+ 26.625u {cm+d5/2} 26.635u {cm+d6/2} 30.625u {cm+d6/2} 30.635u {cm+d7/2})
-vinn_source vinn_in 0 pwl(0 {cm-d0/2} 6.625u {cm-d0/2} 6.635u {cm-d1/2} 10.625u {cm-d1/2} 10.635u {cm-d2/2}
-+ 14.625u {cm-d2/2} 14.635u {cm-d3/2} 18.625u {cm-d3/2} 18.635u {cm-d4/2} 22.625u {cm-d4/2} 22.635u {cm-d5/2}
-+ 26.625u {cm-d5/2} 26.635u {cm-d6/2} 30.625u {cm-d6/2} 30.635u {cm-d7/2})
+vinp_source vinp_in 0 pwl(0 {cm+d0/2} 2.625u {cm+d0/2} 2.635u {cm+d1/2} 6.625u {cm+d1/2} 6.635u {cm+d2/2}
++ 10.625u {cm+d2/2} 10.635u {cm+d3/2} 14.625u {cm+d3/2} 14.635u {cm+d4/2} 18.625u {cm+d4/2} 18.635u {cm+d5/2}
++ 22.625u {cm+d5/2} 22.635u {cm+d6/2} 26.625u {cm+d6/2} 26.635u {cm+d7/2})
+vinn_source vinn_in 0 pwl(0 {cm-d0/2} 2.625u {cm-d0/2} 2.635u {cm-d1/2} 6.625u {cm-d1/2} 6.635u {cm-d2/2}
++ 10.625u {cm-d2/2} 10.635u {cm-d3/2} 14.625u {cm-d3/2} 14.635u {cm-d4/2} 18.625u {cm-d4/2} 18.635u {cm-d5/2}
++ 22.625u {cm-d5/2} 22.635u {cm-d6/2} 26.625u {cm-d6/2} 26.635u {cm-d7/2})
 rinp vinp_in vinp 1k
 rinn vinn_in vinn 1k
 
@@ -48,7 +49,7 @@ vtrim_low trim_low 0 0
 
 .save v(sample) v(valid) v(vinp) v(vinn) v(code9) v(code8) v(code7) v(code6) v(code5)
 + v(code4) v(code3) v(code2) v(code1) v(code0)
-.tran 1n 36.8u
+.tran 1n 32.8u
 
 .control
 run

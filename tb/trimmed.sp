@@ -45,7 +45,7 @@ vtrim0 trim0 0 {vdd*(trim_word-2*floor(trim_word/2))}
 
 .save v(sample) v(valid) v(vinp) v(vinn) v(code9) v(code8) v(code7) v(code6) v(code5)
 + v(code4) v(code3) v(code2) v(code1) v(code0)
-.tran 1n 12.8u
+.tran 1n 8.8u
 
 .control
 run

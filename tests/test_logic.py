@@ -1,5 +1,7 @@
+import re
 import shutil
 import subprocess
+from collections import Counter
 from pathlib import Path
 
 import pytest
@@ -34,38 +36,90 @@ def figures(text):
     return found
 
 
+def failed(text):
+    """Failure messages with their numbers and bit patterns masked, counted."""
+    found = Counter()
+    for line in text.splitlines():
+        if line.startswith("FAIL at "):
+            message = line.split(": ", 1)[1]
+            found[re.sub(r"-?\b[0-9xz][0-9xz.]*\b", "#", message)] += 1
+    return found
+
+
 def test_logic_bench_passes_the_controller(tree):
     done = run(tree, "logic")
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout) == {"checked_codes": 72, "failures": 0}
+    assert figures(done.stdout) == {"checked_codes": 90, "failures": 0}
     assert "FAIL" not in done.stdout
 
 
-def test_logic_bench_counts_valid_after_untracked_conversion(tree):
-    # Three resets (power-on and two in mid-conversion), each followed by an
-    # untracked conversion that ends in valid: three checks fail for each, and
-    # the three codes that the reference never saw make one more.
-    patch(tree, CASES / "logic_valid_untracked.patch")
+def test_logic_bench_catches_decisions_kept_through_reset(tree):
+    # Five of the twelve resets come with plates switched or unknown:
+    # power-on, the one in bit 6 and the three in bit 0. Each gives one
+    # failure of the plate watch, two in reset and ten while the first
+    # conversion tracks. The stale plates also throw off 65 code checks.
+    patch(tree, CASES / "logic_decision_unreset.patch")
     done = run(tree, "logic")
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout)["failures"] == 10
-    assert done.stdout.count("valid after a conversion that did not track") == 3
-    assert done.stdout.count("FAIL at") == 10
+    assert figures(done.stdout) == {"checked_codes": 90, "failures": 130}
+    assert failed(done.stdout) == {
+        "plates off vref between reset and the first capture: dp # dn #": 5,
+        "in reset: sample # comp_clk # dp # dn # code # valid #": 10,
+        "tracking with dp # dn #": 50,
+        "after bit # dp # dn #, reference # #": 44,
+        "bit # decided #, reference #": 14,
+        "code #, reference #": 4,
+        "code # at # V, ideal #": 3,
+    }
+
+    done = run(tree, "reset")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["unknown_outputs"] == 18
+    assert sorted(line.split()[4] for line in done.stdout.splitlines() if line.startswith("FAIL")) == \
+        sorted(f"{side}[{index}]" for side in ("dp", "dn") for index in range(9))
+
+
+def test_logic_bench_catches_valid_before_the_first_conversion(tree):
+    # Every one of the twelve resets gives a valid on edge 3 with no
+    # comparison and no code checked, which fails four checks. The bench takes
+    # that valid for a conversion, so seven DC levels get the wrong code and
+    # the totals miss twelve codes.
+    patch(tree, CASES / "logic_counter_preset.patch")
+    done = run(tree, "logic")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == {"checked_codes": 78, "failures": 56}
+    assert failed(done.stdout) == {
+        "first valid after reset on edge #, # expected": 12,
+        "valid after a conversion that did not track": 12,
+        "valid after # comparisons, # expected": 12,
+        "valid with no code checked against the reference": 12,
+        "code # at # V, ideal #": 7,
+        "# codes checked against the reference, # conversions made": 1,
+    }
+    assert "first valid after reset on edge 3, 18 expected" in done.stdout
+
+    # The early valid also loads the comparator's output before any comparison.
+    done = run(tree, "reset")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["unknown_outputs"] == 1
+    assert "code[0] is x after reset" in done.stdout
 
 
 def test_logic_bench_catches_planted_fault(tree):
     patch(tree, ROOT / "tests/faults/ctrl_decision_late.patch")
     done = run(tree, "logic")
     assert done.returncode == 0, done.stderr
-    failures = figures(done.stdout)["failures"]
-    assert failures > 72
-    assert failures == done.stdout.count("FAIL at")
+    found = figures(done.stdout)
+    assert found["failures"] > found["checked_codes"] == 90
+    assert found["failures"] == done.stdout.count("FAIL at")
 
 
 def test_strict_run_stops_on_failures(tree):
-    patch(tree, CASES / "logic_valid_untracked.patch")
-    assert run(tree, "logic", "rtl", "+strict").returncode != 0
-    assert run(tree, "reset", "rtl", "+strict").returncode == 0
+    for bench in ("logic", "reset"):
+        assert run(tree, bench, "rtl", "+strict").returncode == 0
+    patch(tree, CASES / "logic_counter_preset.patch")
+    for bench in ("logic", "reset"):
+        assert run(tree, bench, "rtl", "+strict").returncode != 0
 
 
 def test_reset_test_passes_the_controller(tree):

@@ -119,7 +119,8 @@ def model_leakage(tmp_path, params_path, input_volts=0.5):
     """{plate V: A} of the model's leakage function from 0 to 0.3 V in 5 mV steps."""
     target = tmp_path / "probe.vvp"
     sources = [str(path) for path in model.SOURCES if path.name != "model_bench.sv"] + [str(PROBE)]
-    build = subprocess.run(["iverilog", "-g2012", "-I", str(model.ROOT / "model"), "-o", str(target)] + sources,
+    kit = [f"-l{path}" for path in model.kit_models()]
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(model.ROOT / "model"), "-o", str(target)] + kit + sources,
                            capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
     result = subprocess.run(["vvp", "-n", str(target), f"+kotsar_params={params_path}", f"+input={input_volts}"],
@@ -194,3 +195,12 @@ def test_garbled_sweep_fails(tmp_path):
         read_sweep(path)
     with pytest.raises(FileNotFoundError):
         read_sweep(tmp_path / "no_sweep.txt")
+
+
+def test_kit_models_without_the_kit_fail(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(model.ModelError, match="PDK_ROOT"):
+        model.kit_models()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(model.ModelError, match="missing"):
+        model.kit_models()

@@ -7,15 +7,17 @@ module logic_bench;
   localparam int  SyncEdges = 2;
   localparam int  ConversionCycles = 16;
   localparam int  TrackCycles = 6;
-  localparam int  FirstSampleEdge = SyncEdges + ConversionCycles;
-  localparam int  FirstValidEdge = SyncEdges + 2 * ConversionCycles;
+  localparam int  FirstTrackCycles = 5;
+  localparam int  FirstSampleEdge = SyncEdges + 1;
+  localparam int  FirstValidEdge = SyncEdges + ConversionCycles;
+  localparam int  Tracking = 10;
   localparam real HalfPeriodNs = 125.0;
 
   real        vinp = 0.5;
   real        vinn = 0.5;
   real        vref = 1.0;
   logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
+  logic       rst_n = 1'b1;
   logic [4:0] trim = 5'd16;
   logic [9:0] code;
   logic       valid;
@@ -83,6 +85,10 @@ module logic_bench;
   int late_bit = -1;
   bit late_value;
   int codes_checked = 0;
+  int clock_edges = 0;
+  int checked_edge = -1;
+
+  always @(posedge clk) clock_edges++;
 
   always begin : code_check
     logic [8:0] mask_p, mask_n;
@@ -123,20 +129,33 @@ module logic_bench;
     if (code !== expected) fail($sformatf("code %0d, reference %0d", code, expected));
     if (dut.dp !== '0 || dut.dn !== '0) fail($sformatf("plates not back at vref after the load edge: dp %b dn %b", dut.dp, dut.dn));
     codes_checked++;
+    checked_edge = clock_edges;
   end
 
   // sequence check
-  // Edges are counted from the release of reset. The samplers stay off for the
-  // first conversion, then each conversion tracks for six cycles with every
-  // plate at vref, makes ten comparisons and ends in one valid cycle.
+  // Edges are counted from the release of reset. The synchronizer holds the
+  // counter for two edges, and the first conversion then tracks for five
+  // cycles because sample follows the next count. Every later conversion
+  // tracks for six. Each one tracks with every plate at vref, makes ten
+  // comparisons and ends in one valid cycle, whose code the code check must
+  // have taken.
   int  edges = 0;
   int  last_valid_edge = -1;
   int  track_edges = 0;
   int  comparisons = 0;
   int  valids = 0;
   bit  tracked = 1'b0;
+  bit  holding = 1'b0;
   bit  sample_before = 1'b0;
   bit  valid_before = 1'b0;
+
+  // plates from reset to the first capture
+  // Every plate must stay at vref from 0.5 ns after reset is asserted, which
+  // gives the asynchronous clear its time step, to the edge that captures
+  // bit 9. That edge comes half a cycle after the first comparator clock.
+  // Each reset reports at most one failure here.
+  bit  plates_held = 1'b0;
+  real capture_ns = -1.0;
 
   always @(negedge rst_n) begin
     disable code_check;
@@ -145,13 +164,33 @@ module logic_bench;
     track_edges = 0;
     comparisons = 0;
     tracked = 1'b0;
+    holding = 1'b0;
     sample_before = 1'b0;
     valid_before = 1'b0;
+    plates_held = 1'b0;
+    capture_ns = -1.0;
+    #0.5 plates_held = 1'b1;
   end
 
-  always @(posedge dut.comp_clk) if (rst_n === 1'b1) comparisons++;
+  always @(dut.dp, dut.dn, plates_held)
+    if (plates_held && (capture_ns < 0.0 || $realtime < capture_ns) && (dut.dp !== '0 || dut.dn !== '0)) begin
+      fail($sformatf("plates off vref between reset and the first capture: dp %b dn %b", dut.dp, dut.dn));
+      plates_held = 1'b0;
+    end
+
+  always @(posedge dut.comp_clk)
+    if (rst_n === 1'b1) begin
+      comparisons++;
+      if (capture_ns < 0.0) capture_ns = $realtime + HalfPeriodNs;
+    end
+
+  task automatic expect_checked(int load_edge);
+    #1;
+    if (checked_edge != load_edge) fail("valid with no code checked against the reference");
+  endtask
 
   always @(posedge clk) begin
+    int track_expected;
     #1;
     if (rst_n === 1'b1) begin
       edges++;
@@ -159,12 +198,15 @@ module logic_bench;
       if (valid === 1'b1) begin
         valids++;
         if (valid_before) fail("valid high for more than one cycle");
-        else if (last_valid_edge < 0 && edges != FirstValidEdge)
-          fail($sformatf("first valid after reset on edge %0d, %0d expected", edges, FirstValidEdge));
-        else if (last_valid_edge >= 0 && edges - last_valid_edge != ConversionCycles)
-          fail($sformatf("valid %0d cycles after the last, %0d expected", edges - last_valid_edge, ConversionCycles));
-        if (!valid_before && !tracked) fail("valid after a conversion that did not track");
-        if (!valid_before && comparisons != 10) fail($sformatf("valid after %0d comparisons, 10 expected", comparisons));
+        else begin
+          fork expect_checked(clock_edges); join_none
+          if (last_valid_edge < 0 && edges != FirstValidEdge)
+            fail($sformatf("first valid after reset on edge %0d, %0d expected", edges, FirstValidEdge));
+          else if (last_valid_edge >= 0 && edges - last_valid_edge != ConversionCycles)
+            fail($sformatf("valid %0d cycles after the last, %0d expected", edges - last_valid_edge, ConversionCycles));
+          if (!tracked) fail("valid after a conversion that did not track");
+          if (comparisons != 10) fail($sformatf("valid after %0d comparisons, 10 expected", comparisons));
+        end
         tracked = 1'b0;
         last_valid_edge = edges;
       end else if (valid !== 1'b0) begin
@@ -175,15 +217,19 @@ module logic_bench;
       valid_before = valid === 1'b1;
 
       if (dut.sample === 1'b1) begin
-        if (!sample_before && edges != FirstSampleEdge && (last_valid_edge < 0 || edges != last_valid_edge))
+        if (!sample_before && edges != (last_valid_edge < 0 ? FirstSampleEdge : last_valid_edge))
           fail($sformatf("tracking starts on edge %0d, not with a conversion", edges));
         track_edges++;
         comparisons = 0;
+        holding = 1'b0;
       end else if (dut.sample !== 1'b0) begin
         fail($sformatf("sample is %b", dut.sample));
       end else if (sample_before) begin
-        if (track_edges != TrackCycles) fail($sformatf("tracked for %0d cycles, %0d expected", track_edges, TrackCycles));
-        tracked = track_edges == TrackCycles;
+        track_expected = last_valid_edge < 0 ? FirstTrackCycles : TrackCycles;
+        if (track_edges != track_expected)
+          fail($sformatf("tracked for %0d cycles, %0d expected", track_edges, track_expected));
+        tracked = track_edges == track_expected;
+        holding = 1'b1;
         track_edges = 0;
       end
       sample_before = dut.sample === 1'b1;
@@ -258,11 +304,25 @@ module logic_bench;
     release dut.comp_p;
   endtask
 
+  // resets
+  function automatic string stage_name(int stage);
+    if (stage == Tracking) return "tracking";
+    return $sformatf("bit %0d", stage);
+  endfunction
+
+  // The stage is read from the pins. Bit b is compared in the cycle after
+  // 9 - b comparator clocks, and its own clock rises as clk falls.
+  function automatic bit in_stage(int stage);
+    if (rst_n !== 1'b1) return 1'b0;
+    if (stage == Tracking) return dut.sample === 1'b1;
+    return dut.sample === 1'b0 && holding && comparisons == (clk ? 9 - stage : 10 - stage);
+  endfunction
+
   task automatic reset_pulse(real hold_ns);
     rst_n = 1'b0;
-    #1;
+    #(hold_ns / 2);
     check_reset_outputs();
-    #(hold_ns);
+    #(hold_ns / 2);
     check_reset_outputs();
     rst_n = 1'b1;
   endtask
@@ -272,9 +332,27 @@ module logic_bench;
       fail($sformatf("in reset: sample %b comp_clk %b dp %b dn %b code %b valid %b", dut.sample, dut.comp_clk, dut.dp, dut.dn, code, valid));
   endtask
 
+  // Reset is asserted assert_ns into the fourth tracking cycle after a valid,
+  // or into the cycle that compares the given bit of the present conversion.
+  task automatic reset_in(int stage, real assert_ns, real hold_ns);
+    if (stage == Tracking) begin
+      wait (valid === 1'b1);
+      repeat (3) @(posedge clk);
+    end else begin
+      @(negedge dut.sample);
+      repeat (9 - stage) @(posedge clk);
+    end
+    #(assert_ns);
+    if (!in_stage(stage)) fail($sformatf("reset meant for %s did not land there", stage_name(stage)));
+    reset_pulse(hold_ns);
+  endtask
+
   real levels[19] = '{0.0, -1.0, 1.0, -0.979, 0.979, -0.75, 0.75, -0.5, 0.5, -0.3, 0.3, -0.1, 0.1,
                     -0.0123, 0.0123, -0.002, 0.002, 0.4321, -0.6789};
   real offsets[3] = '{1.0, 0.5, 0.01};
+  real holds[3] = '{1.0, 250.0, 2500.0};
+  real assert_times[3] = '{40.0, 160.0, 230.0};
+  int  stages[3] = '{Tracking, 9, 0};
   int  valids_waited = 0;
 
   initial begin
@@ -283,9 +361,12 @@ module logic_bench;
     if (!$value$plusargs("kotsar_params=%s", path)) $fatal(1, "logic_bench: no +kotsar_params=FILE");
     if (!$test$plusargs("kotsar_no_noise")) $fatal(1, "logic_bench: the reference needs +kotsar_no_noise");
     set_level(0.0);
-    #300 rst_n = 1'b1;
 
-    // first tracked conversion after reset, at mid-scale
+    // power-on, asserted with every flop unknown
+    #1;
+    reset_pulse(299.0);
+
+    // first conversion after reset, at mid-scale
     next_valid();
     valids_waited++;
 
@@ -320,24 +401,31 @@ module logic_bench;
     end
 
     // reset while comparing, then while tracking
-    @(negedge dut.sample);
-    repeat (4) @(posedge dut.comp_clk);
-    #60;
-    reset_pulse(400.0);
+    reset_in(6, 185.0, 400.0);
     next_valid();
     valids_waited++;
     for (int index = 0; index < 4; index++) begin
       convert_level(levels[index + 5]);
       valids_waited++;
     end
-    repeat (3) @(posedge clk);
-    #40;
-    reset_pulse(260.0);
+    reset_in(Tracking, 40.0, 260.0);
     next_valid();
     valids_waited++;
     for (int index = 0; index < 4; index++) begin
       convert_level(levels[index + 9]);
       valids_waited++;
+    end
+
+    // first conversions after 1 ns, one-cycle and ten-cycle resets
+    // The pulse falls at a different time of the cycle for each length, in
+    // both halves of it, and each first code is followed by a later one.
+    foreach (holds[length]) begin
+      foreach (stages[place]) begin
+        reset_in(stages[place], assert_times[(length + place) % 3], holds[length]);
+        convert_level(levels[2 * (3 * length + place) + 1]);
+        convert_level(levels[2 * (3 * length + place) + 2]);
+        valids_waited += 2;
+      end
     end
 
     #10;

@@ -25,10 +25,15 @@ module reset_test;
 
   // comparator
   // The SR latch has no reset, so its output stays unknown until the first
-  // comparison. Later decisions come from a fixed seed.
+  // comparison. Later decisions come from a fixed seed. A comparator clock
+  // that rises from unknown, as it does before reset, leaves the output
+  // unknown, because a known value there would reach an unreset register
+  // through the unknown edges of its clock gate and hide it.
   int seed = 7;
 
-  always @(posedge comp_clk) #10 comp_p = $random(seed) & 1;
+  always @(posedge comp_clk)
+    if (comp_clk === 1'b1) #10 comp_p = $random(seed) & 1;
+    else                   comp_p = 1'bx;
 
   // output scan
   // Every output bit is looked at every 5 ns from 1 ns after reset is first

@@ -13,9 +13,14 @@ folder=$3
 shift 3
 
 # design
+# The controller instantiates the kit's clock gate, so the RTL is compiled
+# with the kit's cell models as a library.
+cells=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+kit=("$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v")
 case $view in
   rtl)
     design=(rtl/kotsar_ctrl.sv)
+    library=("${kit[@]}")
     ;;
   routed)
     # The flow's own target brings the netlist up to date, under its lock.
@@ -25,15 +30,15 @@ case $view in
       echo "$0: make routed failed, see $folder/routed.log" >&2
       exit 1
     fi
-    cells=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-    design=("$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v" build/flow/kotsar_ctrl_routed.v)
+    design=("${kit[@]}" build/flow/kotsar_ctrl_routed.v)
+    library=()
     ;;
   *)
     echo "$0: unknown view $view" >&2
     exit 2
     ;;
 esac
-for file in "${design[@]}"; do
+for file in "${library[@]}" "${design[@]}"; do
   [ -f "$file" ] || { echo "$0: $file is missing" >&2; exit 1; }
 done
 
@@ -59,7 +64,7 @@ esac
 # only when it fails.
 mkdir -p "$folder"
 image=$folder/${bench}_$view.vvp
-if ! iverilog -g2012 -o "$image" "${design[@]}" "${sources[@]}" > "$folder/${bench}_$view.iverilog.log" 2>&1; then
+if ! iverilog -g2012 -o "$image" "${library[@]/#/-l}" "${design[@]}" "${sources[@]}" > "$folder/${bench}_$view.iverilog.log" 2>&1; then
   cat "$folder/${bench}_$view.iverilog.log" >&2
   exit 1
 fi

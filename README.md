@@ -16,9 +16,10 @@ bank and SR latch, is drawn in Magic and every bench that uses it simulates
 its extracted netlist. In hold each sampling switch has its gate kicked
 below vss, which halves its leakage at 85 C where the conversion walks the
 held plates toward 0 V. The sampler, the DACs and their drivers are still
-schematics with estimated wire loads. The conversion controller runs either
-through d_cosim (Verilator) or as kit standard cells simulated as
-transistors.
+schematics with estimated wire loads. The conversion controller keeps nine
+flops on the free-running clock and puts the rest behind the kit's clock
+gates, and it runs either through d_cosim (Verilator) or as kit standard
+cells simulated as transistors.
 
 ## Block diagram
 
@@ -34,9 +35,11 @@ transistors.
 A conversion takes 16 cycles of the 4 MHz clock. The samplers track for six
 cycles while every bottom plate sits at vref, then ten cycles each give the
 DAC the high half and the comparator the low half. The code is loaded and
-valid pulses on the edge that starts the next conversion. After reset the
-samplers stay off for one whole conversion while their boot capacitors
-charge, and the first valid code comes from a conversion that tracked.
+valid pulses on the edge that starts the next conversion. Reset holds the
+samplers off and every plate at vref, which charges the boot capacitors in
+nanoseconds, so the first conversion after reset counts. It tracks for five
+cycles, and its valid rises on the 18th rising clock edge after rst_n is
+released (4.25 to 4.5 us).
 
 ## Pins
 
@@ -134,19 +137,21 @@ attempts and the analysis of the trim step, which follows kT/q of the
 weak-inversion input pair. The trim range covers the largest untrimmed
 offset of every sample with at least 5.7 mV to spare.
 
-The power row is judged on the system bench, whose controller is the
-mapped netlist of flow/synth.tcl (126 kit cells, no clock tree). The routed
-controller has 214 cells. `make controller-power` writes it as kit cells
-(flow/routed_spice.tcl) and runs it alone at tt in tb/controller_power.sp,
-where it draws 7.37 uW against 4.64 uW for the mapped netlist in the same
-deck. Its SPEF holds another 86.3 fF of clock-net wire, 0.50 uW at 4 MHz
-and 1.2 V, so the macro as drawn is at least 10.5 uW at tt (7.27 - 4.64 +
-7.37 + 0.50), over the limit, although the power row passes on the mapped
-controller. The sampler's hold drive added 0.35 uW to the system bench's
-figure (6.92 uW in the CI run of 0b55dac, before it). OpenSTA with the
-typical Liberty gives 12.8 uW for the routed controller. The system bench
-does not run the routed netlist yet, so this stands open in
-signoff/pending (power_routed).
+The power row is judged on the controller as it is routed. The system bench
+(tb/system.py) runs two decks side by side, each on one thread: the whole
+macro with the mapped controller of flow/synth.tcl on a supply of its own,
+which gives the function rows and the analog and reference share, and the
+routed controller (tb/controller_power.sp) as kit cells with one capacitor a
+net from the flow's 6_final.spef, driven through kit buffers with the
+decisions of a busy input. system.power_uw is the sum of those two
+transistor runs at tt, and the bench prints both shares. The routed
+controller draws 5.47 uW over one conversion at tt (5.43 uW over three),
+over its 4 uW target. The macro deck, however, stops with "timestep too
+small" on the comparator's tail with the clock-gated controller at every
+setting tried, so the bench prints no figure and power, conversion_typical
+and system_gain stand unmeasured in signoff/pending. The partial macro runs
+put the analog and reference share near 2.5 uW, so the macro comes to about
+8.0 uW against the 10 uW limit and the 6.5 uW target.
 
 The drawn comparator (signoff/comparator.toml, SIGNOFF PASS) is clean in
 the kit's DRC deck, matches its schematic in LVS, and covers 4308 um^2
@@ -157,26 +162,25 @@ extracted comparator takes 320 to 520 fJ a decision against the plan's
 100 fJ, which is about 1.3 uW of the total power, because its latch and
 output nets carry the drawn wiring.
 
-The system bench runs the controller as 38 kit flops, all clocked every
-cycle, because ngspice stops the deck with "timestep too small" after a NaN
-at clock edges of gated kit cells (doc/failures.rst, Whole converter). With
-the present comparator the sparse solver with a 1.1 ns ceiling runs it to the
-end, and any change to the controller, the analog cells or the deck needs
-the system bench rerun. The same kind of stop, with a NaN on the idle
-comparator's tail, can hit the block runs of the model and the converter
-decks, so the command benches make a run that stops that way again with the
-step ceiling times 0.9, 0.8 and then 0.5, and say so in their logs.
+ngspice stops the kit-cell decks with "timestep too small" after a NaN at
+clock edges, and where it stops moves with every change to the netlist or
+the step (doc/failures.rst, Whole converter). The same kind of stop, with a
+NaN on the idle comparator's tail, can hit the block runs of the model and
+the converter decks, so the command benches make a run that stops that way
+again with the step ceiling times 0.9, 0.8 and then 0.5, and say so in
+their logs. The system bench does not, because its decks take 12 to 20
+minutes each and both power figures must come from one setting.
 
 Each converter bench simulates the controller in one of these forms:
 
 | Bench | Controller |
 |---|---|
 | transfer, sine, trimmed | rtl/kotsar_ctrl.sv through d_cosim (Verilator), signals through kit buffers |
-| system | the RTL mapped to kit cells by flow/synth.tcl, simulated as transistors |
+| system | the RTL mapped to kit cells by flow/synth.tcl, simulated as transistors on a supply of its own, and beside it the routed netlist as kit cells with one capacitor a net from the flow's SPEF (tb/controller_power.sp) |
 | model, and the model half of transfer, sine and trimmed | rtl/kotsar_ctrl.sv inside model/kotsar.sv (Icarus) |
 | logic, reset | rtl/kotsar_ctrl.sv in Icarus, inside the model for logic |
 | logic_routed, reset_routed | the routed netlist of the flow (build/flow/kotsar_ctrl_routed.v) with the kit's cell models, no delays |
-| controller_power (outside CI) | the routed netlist as kit cells simulated as transistors (flow/routed_spice.tcl) |
+| controller_power (outside CI) | the routed controller deck of the system bench alone (`make controller-power`) |
 
 The crossings of the specification's ranges are in doc/crossings.rst
 (`make crossings`, run once outside CI). Every block worked at every
@@ -268,9 +272,9 @@ OpenROAD flow.
 
 | Bench | What it checks |
 |---|---|
-| logic | the controller inside the model with the nominal tt parameters and no comparator noise: every code against a reference search written in the bench, 19 DC levels from full scale to full scale and a tone at bin 509, valid once every 16 cycles and never after a conversion that did not track, six tracking cycles with dp and dn low, exactly one of dp[k] and dn[k] per decided bit, reset in mid-conversion and in tracking, and comp_p flipped 0.01 to 1 ns either side of the capture edge |
+| logic | the controller inside the model with the nominal tt parameters and no comparator noise: every code against a reference search written in the bench, 19 DC levels from full scale to full scale and a tone at bin 509, valid once every 16 cycles with its code checked, six tracking cycles with dp and dn low (five in the first conversion after reset, valid on the 18th edge after release), exactly one of dp[k] and dn[k] per decided bit, comp_p flipped 0.01 to 1 ns either side of the capture edge, and resets at power-on, in bit 6 and in tracking, and of 1 ns, one cycle and ten cycles asserted while tracking, in bit 9 and in bit 0, each followed by its first code and by dp and dn low until the first capture |
 | reset | every output bit scanned every 5 ns after reset is first applied, with comp_p unknown until the first comparison; any x or z counts |
-| flow | flow/flow.sh runs ORFS with flow/config.mk and flow/constraint.sdc at the slow and fast Liberty with a 5% derate, and tb/flow.py reads routing DRC and antenna violations and the worst setup and hold slack |
+| flow | flow/flow.sh runs ORFS with flow/config.mk and flow/constraint.sdc at the slow and fast Liberty with a 5% derate, and tb/flow.py reads routing DRC and antenna violations, the worst setup and hold slack, and the worst setup and hold slack of the clock gates' enables at their GATE pins |
 
 The routed netlist (build/flow/kotsar_ctrl_routed.v, made by `make routed`
 under a lock so that two benches can ask for it at once) runs at gate level
@@ -280,6 +284,21 @@ specify blocks and goes on. No SDF is read, so the gate-level runs check
 function and reset with no cell delays, and timing is left to the flow's
 slack rows. `make logic` and `make logic-routed` run both benches outside
 signoff.
+
+The decision and taken flops of each bit sit behind a kit clock gate
+(sg13g2_lgcp_1, instantiated by hand because the kit marks it dont_use) that
+passes only the edge where the bit loads and the edge that ends the
+conversion, the output register behind another that passes only the load
+edge, and comp_clk comes from a third on the inverted clock. Nine flops stay
+on the free-running clock. Icarus and Verilator read the kit's
+sg13g2_stdcell.v and sg13g2_udp.v as libraries for the gates, and both
+syntheses keep the instances. The flow builds one unbalanced clock tree of
+sg13g2_buf_2 without dummy loads (CTS_ARGS in flow/config.mk), because a tree
+balanced against the gated flops put a chain of delay buffers on the
+free-running clock. OpenSTA times every gate's enable against the gate's own
+setup and hold at both corners with the derate. Two runs of the flow from a
+clean tree placed the same 203 cells with the same slack, and the flow bench
+prints the count of each run.
 
 The constraints leave the comparator 65 ns after the falling edge for
 comp_p (5 ns of comp_clk, the 50 ns decision limit and 10 ns for the SR
@@ -295,10 +314,15 @@ fails listed in signoff/pending. The main run builds everything from source
 and signs off:
 
 ```
-make all
-signoff run signoff/kotsar.toml
-signoff run signoff/comparator.toml
+make signoff
 ```
+
+`make signoff` builds the netlists, the controller's views, the comparator's
+GDS and the routed controller with its SPEF, then runs `signoff run` on
+every configuration in signoff/ side by side, each into
+build/NAME.signoff.log, and prints the logs and the pending list. One
+configuration can be run alone once that build is done, for example
+`signoff run signoff/comparator.toml`.
 
 signoff/kotsar.toml holds every row of the converter, judged on the
 schematics and the extracted comparator. signoff/comparator.toml is the
@@ -320,7 +344,7 @@ The tests of our own measurement scripts are run by:
 make test
 ```
 
-.ci/run installs what these need and runs them all, then prints the pending list.
+.ci/run installs what these need and runs `make test` and `make signoff`.
 pytest is installed with pip because the machine's Python has no packaged
 copy.
 
@@ -380,7 +404,7 @@ signoff/pending lists that as ci_time, with the attempts.
 | xschem/ | leaf schematics, MOS symbols with junction areas, xschemrc |
 | spice/ | kotsar.spice, the hand-written top above the leaf cells |
 | rtl/ | the conversion controller |
-| flow/ | flow.sh, config.mk and constraint.sdc for the stock OpenROAD flow, the Yosys script that maps the controller to kit cells for the system bench, and routed_spice.tcl, which writes the routed netlist as kit cells |
+| flow/ | flow.sh, config.mk and constraint.sdc for the stock OpenROAD flow, the Yosys script that maps the controller to kit cells for the system bench, routed_spice.tcl, which writes the routed netlist as kit cells, and wire_caps.py, which adds one capacitor a net from the flow's SPEF |
 | layout/ | comparator.tcl for Magic, the rule measurement and the layout snapshot |
 | tb/ | ngspice decks, the trim search, the block runs of the model parameters, the model benches and the code, decision and spectrum measurements |
 | tb/logic/ | the controller's self-checking bench, its reset test and their runner |
