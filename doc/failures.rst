@@ -713,6 +713,32 @@ System bench with the clock-gated controller
   the controller and 0.33 to 0.43 uW from VREF. The stops were not found to
   follow one cell, and no setting ran the deck to the end.
 
+  In a rerun at 1.1 ns that saved the comparator's nodes, the deck stopped
+  at 7.625 us, on a rising clock edge, with the comparator idle after its
+  decision: tail, fp and fn sat together at 0.436 V with the tail device
+  and the reset devices off, and the step had been cut to 1.4e-21 s. At
+  such a step every node's capacitance dominates, so the failing evaluation
+  is not a slow node. ngspice names the first node in its order that fails,
+  and the comparator's tail is the first node of the deck, which is why the
+  tail is named in nearly every stop.
+
+  The same deck with the controller through d_cosim (as in every converter
+  deck) ran to the end in 4.7 minutes, against about 20 for the kit-cell
+  deck up to its stop, with the codes of the last kit-cell run to the end
+  (0.35 LSB, gain 1.022). The system bench's macro deck now runs that way,
+  with the routed controller's input buffers as loads on clk, rst_n and
+  comp_p, and the power row is its VDD and VREF plus the routed
+  controller's deck. The specification's conversion row asks for the logic
+  as transistors in the same run, so it stays unmeasured and the deck's
+  code error is printed under its own name.
+
+  Over the first conversion the kit-cell deck drew 2.29 uW from VDD and the
+  d_cosim deck 1.76 uW, with VREF within 1% (0.356 uW). The difference is
+  the mapped controller's clock net, about 20 clock pins with no tree,
+  which the macro's clock input buffer charges from VDD every cycle. In the
+  routed controller that buffer drives only the clock tree's root, and the
+  tree is counted in the controller's own share.
+
 Model parameters
 ----------------
 

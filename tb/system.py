@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""The whole macro at one corner as two transistor runs side by side, and its power as their sum."""
+"""The macro's power at one corner as the sum of two transistor runs side by side, and its codes.
+
+The macro deck simulates the analog core and the macro's input cells as
+transistors with the controller through d_cosim; the controller deck
+simulates the routed controller as kit-cell transistors with its wire.
+"""
 
 import re
 import subprocess
@@ -25,7 +30,7 @@ class RunError(Exception):
 
 
 def assembled(deck, paths):
-    """The deck after the run's models and cells, with its own includes copied in."""
+    """The deck after the run's models and cells, with its own includes copied in and $ROOT made absolute."""
     title, *body = deck.read_text().splitlines()
     lines = [title, f".include {paths['header']}", f".include {paths['netlist']}", f".include {paths['stdcells']}"]
     for line in body:
@@ -35,9 +40,9 @@ def assembled(deck, paths):
             if not included.is_file():
                 raise RunError(f"{deck.name} includes {match.group(1)}, which is not built")
             lines.append(f"* from {match.group(1)}")
-            lines += included.read_text().splitlines()
+            lines += included.read_text().replace("$ROOT", str(ROOT)).splitlines()
             continue
-        lines.append(line)
+        lines.append(line.replace("$ROOT", str(ROOT)))
     return "\n".join(lines) + "\n"
 
 
@@ -55,31 +60,37 @@ def printed(log, names, deck):
     return {name: found[name] for name in names}
 
 
-def run(deck, folder, paths, results):
-    """One batch run of a deck in a folder of its own.
+def run(deck, folder, paths, results, reruns):
+    """Batch runs of a deck in a folder of its own.
 
-    A run that stops is not made again at another step ceiling, because each
-    deck takes a core for 15 to 20 minutes and both power figures must come
-    from one solver setting.
+    The macro deck, four minutes on a core, is made again with a tighter step
+    ceiling if ngspice stops it with "timestep too small", as the converter
+    decks are. The controller deck takes a core for about 12 minutes, so it
+    runs once.
     """
     try:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(model_params.SPICEINIT.format(osdi=paths["osdi"]))
         target = folder / deck.name
         target.write_text(assembled(deck, paths))
-        result = subprocess.run(["ngspice", "-b", target.name], cwd=folder, text=True,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        log = result.stdout
-        (folder / f"{target.stem}.log").write_text(log)
-        stop = STOP.search(log)
+        if reruns:
+            ran, result, log = model_params.run_with_ceilings(target, folder)
+        else:
+            ran = target
+            result = subprocess.run(["ngspice", "-b", target.name], cwd=folder, text=True,
+                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+            log = result.stdout
+            (folder / f"{target.stem}.log").write_text(log)
+        last = result.stdout
+        stop = STOP.search(last)
         if stop:
-            raise RunError(f"ngspice stopped {deck.name} at {float(stop.group(1)) * 1e6:.3f} us "
+            raise RunError(f"ngspice stopped {ran.name} at {float(stop.group(1)) * 1e6:.3f} us "
                            f"on node {stop.group(2)}, see {folder.name}/{target.stem}.log")
-        if (result.returncode != 0 or "timestep too small" in log.lower()
-                or re.search(r"^\s*(Error|error):", log, re.MULTILINE) or "simulation(s) aborted" in log):
-            raise RunError(f"ngspice failed on {deck.name}, see {folder.name}/{target.stem}.log")
-        results[deck.name] = log
-    except (RunError, OSError) as error:
+        if (result.returncode != 0 or "timestep too small" in last.lower()
+                or re.search(r"^\s*(Error|error):", last, re.MULTILINE) or "simulation(s) aborted" in last):
+            raise RunError(f"ngspice failed on {ran.name}, see {folder.name}/{target.stem}.log")
+        results[deck.name] = last
+    except (RunError, OSError, model_params.BlockRunError) as error:
         results[deck.name] = error
 
 
@@ -92,16 +103,29 @@ def shares(macro, controller):
         "power_analog_uw": macro["power_vdd_uw"],
         "power_vref_uw": macro["power_vref_uw"],
         "power_logic_uw": controller["power_uw"],
-        "power_logic_mapped_uw": macro["power_mapped_uw"],
     }
     figures["power_uw"] = macro["power_vdd_uw"] + macro["power_vref_uw"] + controller["power_uw"]
+    return figures
+
+
+def function_figures(report):
+    """The macro deck's code figures, named for the d_cosim controller they were made with.
+
+    The specification's conversion row asks for the logic as transistors in
+    the same run, which this deck does not have, so its code error is printed
+    as cosim_code_error_lsb and never under that row's name.
+    """
+    figures = dict(report)
+    if "code_error_lsb" not in figures:
+        raise RunError("the code report has no code error")
+    figures["cosim_code_error_lsb"] = figures.pop("code_error_lsb")
     return figures
 
 
 def main():
     paths, workdir, vdd, vref = model_params.environment()
     results = {}
-    threads = [threading.Thread(target=run, args=(deck, workdir / deck.stem, paths, results))
+    threads = [threading.Thread(target=run, args=(deck, workdir / deck.stem, paths, results, deck == MACRO))
                for deck in (MACRO, CONTROLLER)]
     for thread in threads:
         thread.start()
@@ -113,11 +137,11 @@ def main():
                 raise RunError(f"{deck.name}: {results.get(deck.name, 'no result')}")
         macro_log = results[MACRO.name]
         controller_log = results[CONTROLLER.name]
-        macro = printed(macro_log, ("power_vdd_uw", "power_mapped_uw", "power_vref_uw"), MACRO.name)
+        macro = printed(macro_log, ("power_vdd_uw", "power_vref_uw"), MACRO.name)
         controller = printed(controller_log, ("power_uw",), CONTROLLER.name)
         figures = shares(macro, controller)
         found = codes.conversions(codes.read_table(workdir / MACRO.stem / "codes.txt"), vdd)
-        figures |= codes.report("system", found, None, vref, CONVERSIONS)
+        figures |= function_figures(codes.report("system", found, None, vref, CONVERSIONS))
     except (RunError, codes.BadRun) as error:
         print(f"system: {error}", file=sys.stderr)
         return 1

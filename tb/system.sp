@@ -1,11 +1,16 @@
-kotsar system: whole macro with the mapped controller as kit-cell transistors, three conversions from reset
+kotsar system: the whole analog core and the macro's input cells, controller through d_cosim, three conversions from reset
 
 .include ../spice/kotsar.spice
-.include ../build/ctrl/kotsar_ctrl_cells.spice
+.include cosim_controller.spice
 
 * the macro as in the kotsar subcircuit, core first so the comparator draws its mismatch first
-* The controller sits on a supply of its own, because its share of the power
-* is taken from the routed netlist in a deck of its own.
+* The controller runs as its RTL through d_cosim, as in every converter
+* deck, because its share of the power is taken from the routed netlist as
+* kit cells in a deck of its own. The mapped netlist as kit cells stopped
+* this deck at every step setting tried (failure notes, System bench with
+* the clock-gated controller). The routed controller's input buffers are
+* loads here (clock tree root, reset buffer, comp_p buffer), so the macro's
+* own input cells and the comparator drive what they drive in the macro.
 xcore vinp vinn vref sample comp_clk
 + dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + trim_high trim_low trim_low trim_low trim_low comp_p comp_n vdd vss kotsar_core
@@ -13,12 +18,14 @@ xbuf_clkin clk_i clk vdd vss sg13g2_buf_2
 xbuf_rstin rst_i rst_n vdd vss sg13g2_buf_1
 xctrl clk_i rst_i comp_p comp_n sample comp_clk
 + dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid vctrl vss kotsar_ctrl_cells
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid cosim_controller
+xload_clk load_clk clk_i bench vss sg13g2_buf_2
+xload_rst load_rst rst_i bench vss sg13g2_buf_2
+xload_comp load_comp comp_p bench vss sg13g2_buf_1
 
 * supplies and reference
 * The bench's own buffers sit on a supply of their own, so power counts the macro alone.
 vdd vdd 0 {vdd}
-vctrl vctrl 0 {vdd}
 vbench bench 0 {vdd}
 vss vss 0 0
 vref_source vref_in 0 {vref}
@@ -64,25 +71,17 @@ xloadv loadv valid bench vss sg13g2_buf_1
 * measurements are in the control section alone, because a .meas line beside
 * a control-section run makes batch ngspice run the whole transient twice.
 .save v(sample) v(valid) v(vinp) v(vinn) v(code9) v(code8) v(code7) v(code6) v(code5)
-+ v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd) i(vctrl) i(vref_source) v(vdd) v(vref_in)
++ v(code4) v(code3) v(code2) v(code1) v(code0) i(vdd) i(vref_source) v(vdd) v(vref_in)
 
-* ngspice stops this deck with "timestep too small" on the comparator's tail
-* at a clock edge, and where it stops moves with every change to the netlist
-* or the step. With the 38-flop controller the sparse solver ran it to the
-* end at 0.9, 1 and 1.1 ns. With the clock-gated controller no ceiling from
-* 0.55 to 1.3 ns, nor gear with tighter tolerances, first order, trapezoidal
-* integration, a looser reltol, a shunt or cshunt, ran it past 10.2 us. The
-* failure notes, System bench with the clock-gated controller, keep the runs.
+* The step ceiling is 1 ns, as in the converter decks; tb/system.py runs
+* the deck again at 0.9, 0.8 and 0.5 times that if ngspice stops it.
 .control
-tran 1n 12.8u 0 1.1n
+tran 1n 12.8u 0 1n
 meas tran vdd_current avg vdd#branch from=0.625u to=12.625u
-meas tran ctrl_current avg vctrl#branch from=0.625u to=12.625u
 meas tran vref_current avg vref_source#branch from=0.625u to=12.625u
 let power_vdd = -vdd_current * v(vdd)[0] * 1e6
-let power_ctrl = -ctrl_current * v(vdd)[0] * 1e6
 let power_vref = -vref_current * v(vref_in)[0] * 1e6
 echo "power_vdd_uw = $&power_vdd"
-echo "power_mapped_uw = $&power_ctrl"
 echo "power_vref_uw = $&power_vref"
 set wr_vecnames
 set wr_singlescale
