@@ -895,6 +895,13 @@ Partial average after a stopped run
   before the stop. The deck now prints an error instead of a figure unless
   the run reached the end, and tb/system.py fails a deck that stopped.
 
+The flow under make -j
+  .ci/run's `make -j4 signoff` failed in the flow with "No rule to make
+  target 2_1_floorplan.sdc", because ORFS's own make inherited the caller's
+  jobserver and ran its stages out of order. flow/flow.sh now drops
+  MAKEFLAGS before it calls ORFS, which runs its tools on NUM_CORES threads
+  anyway, and `make -j4 routed` completes.
+
 Model linearity
 ---------------
 
