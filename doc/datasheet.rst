@@ -6,8 +6,7 @@ ADC, delivered as a hard macro for IHP SG13G2. It runs from one 1.2 V supply
 and a 1.0 V reference and is meant to stay on in the sensor hub of a
 battery-powered device, where its power limit is 10 uW at typical. With
 the controller clock-gated and taken as routed, with its wire, the macro
-comes to about 8.0 uW, an estimate while the whole-macro run stops in
-ngspice (see Power).
+draws POWER_TOTAL uW at tt (see Power).
 
 The inputs are sampled on the top plates of two binary capacitor arrays
 through bootstrapped switches. The first comparison is made with no
@@ -166,16 +165,16 @@ common modes. The source column says what was simulated:
      - extracted, near-Nyquist sine
    * - conversion_typical
      - at most 2 LSB
-     - 0.35
+     - not measured
      -
      -
-     - whole macro
+     - whole macro with the logic as kit cells, which stops in ngspice
    * - power
      - at most 10 uW
-     - 7.27
+     - POWER_TOTAL
      -
      -
-     - whole macro
+     - macro deck and routed controller, see Power
    * - decision_time (ns)
      - at most 50
      - 12.5 to 15.5
@@ -418,33 +417,37 @@ rows, and were -0.87 LSB at code 63 with the switch gate at vss in hold
 Power
 -----
 
-The power at tt is the sum of two transistor runs: the whole macro with the
-controller mapped to kit cells on a supply of its own, for the analog and
-reference share, and the routed controller alone as kit cells with one
-capacitor a net from its extraction, driven with the decisions of a busy
-input. Only the second runs to the end at present.
+The power at tt is the sum of two transistor runs. The macro deck simulates
+the samplers, DACs, drivers, the extracted comparator and the macro's input
+cells with the controller through d_cosim, and its clock, reset and comp_p
+pins drive the routed controller's input buffers. The controller deck
+simulates the routed controller alone as kit cells with one capacitor a net
+from its extraction, driven with the decisions of a busy input.
 
-.. list-table:: Power at tt, 250 kS/s (runs outside CI, see the note below)
+.. list-table:: Power at tt, 250 kS/s
    :header-rows: 1
 
    * - Part
      - Power
    * - routed controller with its wire, one conversion
-     - 5.47 uW
-   * - vdd without the controller: samplers, drivers, comparator, interface buffers
-     - 2.0 to 2.3 uW (partial runs)
+     - POWER_LOGIC uW
+   * - vdd without the controller: samplers, drivers, comparator, input cells
+     - POWER_VDD uW
    * - vref: DAC charge
-     - 0.33 to 0.43 uW (partial runs)
+     - POWER_VREF uW
    * - total
-     - about 8.0 uW
+     - POWER_TOTAL uW
 
-The whole-macro run with the clock-gated controller stops in ngspice with
-"timestep too small" at every setting tried, between 1.6 and 10.1 us of its
-12.8 us, so its shares are averages up to the stop, and the power row stands
-unmeasured in the sign-off's pending list. The controller has 203 cells as
-routed, and OpenSTA with the typical Liberty puts it at 5.38 uW. Its target
-was 4 uW. The extracted comparator takes 320 to 520 fJ a decision, about
-1 uW of the vdd share.
+The controller has 179 cells as routed, and OpenSTA with the typical
+Liberty puts it at 3.75 uW. Only two of its flops see every clock edge,
+and its clock tree, its thirteen clock gates and those two flops take
+about half of it. The extracted
+comparator takes 320 to 520 fJ a decision, about 1 uW of the vdd share.
+The whole macro with the controller as kit cells stops in ngspice at every
+setting tried, so the conversion row that asks for it is not measured. Its
+first conversion drew 0.53 uW more from vdd than the macro deck, because
+there the macro's clock input buffer charges the mapped controller's twenty
+clock pins directly, where the routed controller has its own clock tree.
 
 Area
 ----
@@ -460,7 +463,7 @@ Area
      - 4308 um^2
      - drawn layout (comparator.area_um2)
    * - controller
-     - 3502 um^2 of cells, 17566 um^2 of die
+     - 3304 um^2 of cells, 17869 um^2 of die
      - routed by the stock flow at 30% utilisation
    * - two DACs, 512 units a side
      - about 6920 um^2
@@ -560,8 +563,10 @@ sign-off:
 - The trim step follows kT/q of the weak-inversion pair, so it runs from
   0.54 mV at slow to 1.26 mV at fast over the samples, against 0.7 to
   1.1 mV. Offset after trim stays within 0.55 mV at every corner.
-- The power row is judged with the controller mapped to kit cells without
-  its clock tree. With the routed controller and the 86.3 fF of its clock
-  wire the macro is at least 10.5 uW at tt, over the 10 uW limit. The 38
-  flops are clocked every cycle and take most of it.
+- The routed controller takes POWER_LOGIC uW against its 4 uW target, so
+  the macro's POWER_TOTAL uW is over its 6.5 uW target, though well inside
+  the 10 uW limit.
+- The conversion of the whole macro with the logic as transistors is not
+  measured, because ngspice stops that deck. The same conversions with the
+  controller through d_cosim are within COSIM_ERROR LSB of a straight line.
 - The sign-off run takes longer than its 30-minute aim in CI.

@@ -325,8 +325,8 @@ its row names the pending item that stands for it.
        mapped controller, and the drawn macro is over the limit until the
        controller is clock-gated and the row judged on what is routed.
      - The power row, judged on the routed controller with its wire since
-       the controller was clock-gated. It stands unmeasured in the pending
-       list while the system bench's macro deck stops (G1).
+       the controller was clock-gated: POWER_TOTAL uW at tt, of which the
+       routed controller takes POWER_LOGIC uW (G1).
    * - F2
      - The model read its leakage table linearly on a 0.1 V grid of plate
        voltage, where the off current falls by e every 40 mV or so. At fast
@@ -345,17 +345,19 @@ its row names the pending item that stands for it.
      - The routed controller cannot run inside the whole-macro deck within
        CI (it stopped at 11.6 and 13.6 us after 40 and 50 minutes).
      - high
-     - The system bench is a command bench (tb/system.py) that runs the
-       whole macro with the mapped controller on a supply of its own beside
-       tb/controller_power.sp, the routed controller as kit cells with one
-       capacitor a net from 6_final.spef, and sums the two. make signoff
-       builds the routed netlist and its SPEF first.
-     - The power row. The routed controller's deck runs to the end at
-       5.47 uW, but the macro deck stops with "timestep too small" with the
-       clock-gated controller, so power, conversion_typical and system_gain
-       stand unmeasured in the pending list (failure notes, System bench
-       with the clock-gated controller). tests/test_system.py checks the
-       sum, a missing or garbled figure and a deck that stops.
+     - The system bench is a command bench (tb/system.py) that runs a
+       macro deck beside tb/controller_power.sp, the routed controller as
+       kit cells with one capacitor a net from 6_final.spef, and sums the
+       two. The macro deck with the mapped controller as kit cells stopped
+       ngspice at every setting tried, so it runs the controller through
+       d_cosim with the routed controller's input buffers as loads. make
+       signoff builds the routed netlist and its SPEF first.
+     - The power row, POWER_TOTAL uW. conversion_typical, which asks for the
+       logic as transistors in the same run, stands unmeasured in the
+       pending list (failure notes, System bench with the clock-gated
+       controller). tests/test_system.py checks the sum, a missing or
+       garbled figure, a deck that stops, the rerun of the macro deck at a
+       tighter ceiling and the name of its code error.
    * - G2
      - In hold the switch gate's charge (32 to 57 fC) would land on the hold
        level vlow and undo its kick, leaving it between -19 and +12 mV.
@@ -373,12 +375,16 @@ its row names the pending item that stands for it.
      - The plan's 3 uW for the clock-gated controller is out of reach.
      - low
      - Targets of 4 uW for the routed controller and 6.5 uW for the macro.
-       The controller has a gate a bit, one for the output register and one
-       on the inverted clock for comp_clk, and nine flops on the free-running
-       clock.
+       The controller has a gate a bit, one for the output register, one
+       for the counter's high bits, one for the synchronizer, sample,
+       compare and valid, and one on the inverted clock for comp_clk, and
+       two flops on the free-running clock. Gates with eight loads or
+       fewer drive their flops without a tree.
      - The rows power_logic and power_gated. The routed controller draws
-       5.47 uW at tt with its wire (203 cells, 5.38 uW from OpenSTA at the
-       typical Liberty), over its 4 uW target, and the macro about 8.0 uW.
+       POWER_LOGIC uW at tt with its wire (179 cells, 3.75 uW from OpenSTA at
+       the typical Liberty), and the macro POWER_TOTAL uW. The row
+       logic_drv_violations holds the gates' direct drive within the
+       Liberty's limits.
    * - G4
      - Without the reset conversion the first conversion tracks for five
        cycles and no bench checks it.

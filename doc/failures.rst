@@ -895,6 +895,44 @@ Partial average after a stopped run
   before the stop. The deck now prints an error instead of a figure unless
   the run reached the end, and tb/system.py fails a deck that stopped.
 
+Routed controller over its 4 uW target
+  The first clock-gated controller, with nine flops on the free-running
+  clock, a gate a bit and a tree of sg13g2_buf_2 on every gated net, drew
+  5.47 uW as transistors with its wire (5.38 uW in OpenSTA at typical)
+  against its 4 uW target. We screened changes with the flow and OpenSTA
+  at typical, one at a time and then combined:
+
+  ==============================================  ======  =====
+  Change                                          uW      Cells
+  ==============================================  ======  =====
+  none                                            5.379   203
+  one gate for sample, compare and valid          5.023   217
+  a gate for the reset synchronizer               4.818   215
+  both as one status gate                         4.640   211
+  a gate for the counter's high bits              5.263   209
+  bits in pairs behind one gate                   5.641   224
+  bits in threes behind one gate                  5.454   202
+  utilisation 50%, density 0.8                    5.399   206
+  no tree on any gated net                        4.942   173
+  status and count gates, no tree on gated nets   3.919   175
+  the same, tree kept where a gate drives > 8     3.948   178
+  the same with an sg13g2_buf_1 tree              3.746   179
+  ==============================================  ======  =====
+
+  Grouped bits cost more flop clock edges than the gate pins they save.
+  With no tree on any gated net the output register's ten flops hang on one
+  gate, over the Liberty's fanout of 8, and the flow bench still read zero
+  violations because it counted only routing and antenna ones. It now
+  counts max slew, capacitance and fanout as well, and flow/cts.tcl keeps
+  the tree where a gate drives more than eight pins. A further gate on
+  compare in front of the bit gates met timing but failed 2441 checks of
+  the routed logic bench, so it was dropped. The controller now has the
+  last row's changes. As transistors with its wire it draws 4.42 uW over a
+  conversion with a busy input (`signoff sim` of the system bench at tt),
+  0.67 uW more than OpenSTA gives, where the first clock-gated controller
+  was within 0.09 uW of it. The cause of the wider gap is not found, and
+  the row stays over its target.
+
 The flow under make -j
   .ci/run's `make -j4 signoff` failed in the flow with "No rule to make
   target 2_1_floorplan.sdc", because ORFS's own make inherited the caller's

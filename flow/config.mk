@@ -29,11 +29,14 @@ export ROUTING_LAYER_ADJUSTMENT = 0.3
 # The kit's Liberty limits a fanout to 8, the tree's leaves included.
 # By default CTS balances the flops behind the clock gates against those on
 # clk with delay buffers and adds dummy loads, all on the free-running clock.
-# We build one unbalanced tree of sg13g2_buf_2 instead, which takes about a
-# fifth less power at typical, and leave the skew to hold repair.
+# We build one unbalanced tree instead, which takes about a fifth less power
+# at typical, and leave the skew to hold repair. Its buffers are
+# sg13g2_buf_1, which take 0.2 uW less than sg13g2_buf_2 at typical.
+# flow/cts.tcl keeps the tree off the gated nets that a gate can drive alone.
 export CTS_ARGS = -sink_clustering_enable -sink_clustering_size 8 \
-                  -distance_between_buffers 100 -buf_list sg13g2_buf_2 \
+                  -distance_between_buffers 100 -buf_list sg13g2_buf_1 \
                   -no_insertion_delay -dont_use_dummy_load -repair_clock_nets
+export PRE_CTS_TCL = $(FLOW_DIR)/cts.tcl
 
 # Decap cells break rule M1.b next to other cells, so fill only.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -13,9 +13,10 @@ set_power_activity -input_ports [get_ports {rst_n comp_n}] -activity 0
 # gated clocks
 # OpenSTA clocks every flop on every edge unless told otherwise, so each
 # gate's output gets the pulses it passes in the 16 cycles of a conversion:
-# 2 for a bit, 1 for the output register and 10 for the comparator. A gate
-# missing from this list stops the report.
-set gate_pulses {gen_bit*.gate 2 code_gate 1 comp_gate 10}
+# 2 for a bit, 1 for the output register, 3 for the status flops, 4 for the
+# high counter bits and 10 for the comparator. A gate missing from this list
+# stops the report.
+set gate_pulses {gen_bit*.gate 2 code_gate 1 status_gate 3 count_gate 4 comp_gate 10}
 set gates [get_cells -filter "ref_name == sg13g2_lgcp_1" *]
 set counted 0
 foreach {pattern pulses} $gate_pulses {

@@ -3,7 +3,7 @@ FLOW_WORK    := build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/kotsar_ctrl/base
 FLOW_REPORTS := $(FLOW_WORK)/reports/ihp-sg13g2/kotsar_ctrl/base
 FLOW_INPUTS  := rtl/kotsar_ctrl.sv flow/flow.sh flow/config.mk flow/constraint.sdc \
-                flow/tracks.tcl flow/corners.tcl flow/typical.tcl
+                flow/tracks.tcl flow/cts.tcl flow/corners.tcl flow/typical.tcl
 TYPICAL_LIB  := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 # Two benches can ask for the netlist at the same moment, so the flow runs

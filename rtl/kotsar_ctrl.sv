@@ -8,10 +8,12 @@
 // the next conversion loads the result into the output register, pulses
 // valid and returns every plate to vref.
 //
-// Nine flops run on the free-running clock. The decision flops of each bit
-// and the output register sit behind the kit's clock gate, sg13g2_lgcp_1,
-// and see only the edges where they load or clear: two of sixteen for a bit,
-// one for the register. A gate on the inverted clock makes comp_clk.
+// Only the two low counter bits run on the free-running clock. Every other
+// flop sits behind one of the kit's clock gates, sg13g2_lgcp_1, and sees
+// only the edges where it can change: four of sixteen for the high counter
+// bits, three for the reset synchronizer, sample, compare and valid, two for
+// the decision flops of a bit and one for the output register. A gate on
+// the inverted clock makes comp_clk.
 module kotsar_ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -37,31 +39,54 @@ module kotsar_ctrl (
   // never sees a reset edge next to a clock edge. Reset holds the samplers
   // off and every plate at vref, and the two cycles after it charge the boot
   // capacitors, so the first conversion tracks and counts.
+  // Its flops share the status gate below, which stays open while reset_n
+  // is low.
   logic reset_meta;
   logic reset_n;
+  logic status_clk;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge status_clk or negedge rst_n)
     if (!rst_n) {reset_n, reset_meta} <= 2'b00;
     else        {reset_n, reset_meta} <= {reset_meta, 1'b1};
 
   // cycle counter
+  // The high half changes only on the edges that end cycles 3, 7, 11 and
+  // 15, so it has its own gate. The halves are separate signals, because a
+  // vector written from two always_ff blocks fails the MULTIDRIVEN check.
   logic [3:0] cycle;
   logic [3:0] cycle_next;
   logic       last;
+  logic [1:0] cycle_low;
+  logic [1:0] cycle_high;
+  logic       count_clk;
 
+  assign cycle      = {cycle_high, cycle_low};
   assign last       = cycle == LastCycle;
   assign cycle_next = cycle + 4'd1;
 
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) cycle <= '0;
-    else          cycle <= cycle_next;
+    if (!reset_n) cycle_low <= '0;
+    else          cycle_low <= cycle_next[1:0];
+
+  sg13g2_lgcp_1 count_gate (.GATE(&cycle_low), .CLK(clk), .GCLK(count_clk));
+
+  always_ff @(posedge count_clk or negedge reset_n)
+    if (!reset_n) cycle_high <= '0;
+    else          cycle_high <= cycle_next[3:2];
 
   // sampler and comparator clock enables
   // sample is loaded from the next count, so cycle 0 after reset does not
   // track and the first conversion tracks for five cycles.
+  // These flops change only on the edges that end cycles 15, 0 and 5, and
+  // the status gate passes just those, plus every edge while the
+  // synchronizer has not released. They stay plain registered outputs,
+  // because sample and comp_clk drive analog switches.
   logic compare;
 
-  always_ff @(posedge clk or negedge reset_n)
+  sg13g2_lgcp_1 status_gate (.GATE(!reset_n | last | cycle == '0 | cycle == LastTrack), .CLK(clk),
+                             .GCLK(status_clk));
+
+  always_ff @(posedge status_clk or negedge reset_n)
     if (!reset_n) begin
       sample  <= 1'b0;
       compare <= 1'b0;

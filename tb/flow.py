@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Routing violations, worst slack over the flow's corners and at the clock gates' enables, cell count, area and typical power of the routed controller."""
+"""Routing and electrical violations, worst slack over the flow's corners and at the clock gates' enables, cell count, area and typical power of the routed controller."""
 
 import argparse
 import json
@@ -11,6 +11,8 @@ from pathlib import Path
 STAGE = "ihp-sg13g2/kotsar_ctrl/base"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold", "gate_setup", "gate_hold")
+DRV = {"slew": "finish__timing__drv__max_slew", "cap": "finish__timing__drv__max_cap",
+       "fanout": "finish__timing__drv__max_fanout"}
 GATE_CELL = "sg13g2_lgcp_1"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -183,13 +185,14 @@ def measure(reports, logs):
     slacks = corner_slacks(reports / "6_corners.rpt")
     final = read_metrics(logs / "6_report.json", ("finish__design__instance__count__stdcell",
                                                   "finish__design__instance__area__stdcell",
-                                                  "finish__design__die__area"))
+                                                  "finish__design__die__area", *DRV.values()))
     power = typical_power(reports / "6_power_typ.rpt")
 
     figures = {
         "violations": drc + antenna,
         "drc_violations": drc,
         "antenna_violations": antenna,
+        "drv_violations": sum(final[name] for name in DRV.values()),
         "setup_slack_ns": min(slacks[corner, "setup"] for corner in CORNERS),
         "hold_slack_ns": min(slacks[corner, "hold"] for corner in CORNERS),
         "gate_setup_slack_ns": min(slacks[corner, "gate_setup"] for corner in CORNERS),
@@ -198,6 +201,8 @@ def measure(reports, logs):
     for corner in CORNERS:
         for check in CHECKS:
             figures[f"{check}_slack_{corner}_ns"] = slacks[corner, check]
+    for kind, name in DRV.items():
+        figures[f"max_{kind}_violations"] = final[name]
     figures["cells"] = final["finish__design__instance__count__stdcell"]
     figures["cell_area_um2"] = final["finish__design__instance__area__stdcell"]
     figures["die_area_um2"] = final["finish__design__die__area"]

@@ -55,6 +55,9 @@ def test_known_answer():
     assert found["drc_violations"] == 3
     assert found["antenna_violations"] == 2
     assert found["violations"] == 5
+    assert found["drv_violations"] == 3
+    assert found["max_slew_violations"] == 2
+    assert found["max_fanout_violations"] == 1
     assert found["setup_slack_ns"] == pytest.approx(4.055, abs=1e-6)
     assert found["hold_slack_ns"] == pytest.approx(0.127, abs=1e-6)
     assert found["setup_slack_fast_ns"] == pytest.approx(4.378, abs=1e-6)
@@ -193,6 +196,8 @@ def test_section_without_paths_fails(flow):
     ("5_2_route.json", '"detailedroute__antenna__violating__nets": 2', '"detailedroute__antenna__violating__nets": 1'),
     ("6_report.json", '"finish__design__die__area": 18807.4,', '"finish__design__die__area": "18807.4",'),
     ("6_report.json", '"finish__design__core__area": 10001,', '"finish__design__core__area": 10001'),
+    ("6_report.json", '"finish__timing__drv__max_fanout": 1', '"finish__timing__drv__max_fanout": null'),
+    ("6_report.json", '"finish__timing__drv__max_cap": 0,', ''),
 ])
 def test_garbled_line_fails(flow, name, old, new):
     edit(flow / name, old, new)

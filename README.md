@@ -16,7 +16,7 @@ bank and SR latch, is drawn in Magic and every bench that uses it simulates
 its extracted netlist. In hold each sampling switch has its gate kicked
 below vss, which halves its leakage at 85 C where the conversion walks the
 held plates toward 0 V. The sampler, the DACs and their drivers are still
-schematics with estimated wire loads. The conversion controller keeps nine
+schematics with estimated wire loads. The conversion controller keeps two
 flops on the free-running clock and puts the rest behind the kit's clock
 gates, and it runs either through d_cosim (Verilator) or as kit standard
 cells simulated as transistors.
@@ -138,20 +138,24 @@ weak-inversion input pair. The trim range covers the largest untrimmed
 offset of every sample with at least 5.7 mV to spare.
 
 The power row is judged on the controller as it is routed. The system bench
-(tb/system.py) runs two decks side by side, each on one thread: the whole
-macro with the mapped controller of flow/synth.tcl on a supply of its own,
-which gives the function rows and the analog and reference share, and the
-routed controller (tb/controller_power.sp) as kit cells with one capacitor a
-net from the flow's 6_final.spef, driven through kit buffers with the
-decisions of a busy input. system.power_uw is the sum of those two
-transistor runs at tt, and the bench prints both shares. The routed
-controller draws 5.47 uW over one conversion at tt (5.43 uW over three),
-over its 4 uW target. The macro deck, however, stops with "timestep too
-small" on the comparator's tail with the clock-gated controller at every
-setting tried, so the bench prints no figure and power, conversion_typical
-and system_gain stand unmeasured in signoff/pending. The partial macro runs
-put the analog and reference share near 2.5 uW, so the macro comes to about
-8.0 uW against the 10 uW limit and the 6.5 uW target.
+(tb/system.py) runs two decks side by side, each on one thread. The macro
+deck (tb/system.sp) simulates the analog core and the macro's input cells as
+transistors with the controller through d_cosim, and loads clk, rst_n and
+comp_p with the routed controller's input buffers. It gives the VDD and VREF
+share and the codes of three conversions from reset. The controller deck
+(tb/controller_power.sp) simulates the routed controller as kit cells with
+one capacitor a net from the flow's 6_final.spef, driven through kit buffers
+with the decisions of a busy input. system.power_uw is the sum of those two
+transistor runs at tt, POWER_TOTAL uW against the 10 uW limit. The routed
+controller takes POWER_LOGIC uW of it, over its 4 uW target, so the macro is
+over its 6.5 uW target as well.
+
+The macro deck with the mapped controller as kit cells stopped ngspice at
+every setting tried (doc/failures.rst, System bench with the clock-gated
+controller). The specification's conversion_typical row asks for the logic
+as transistors in the same run, so it stands unmeasured in signoff/pending,
+and the macro deck's own code error is printed as
+system.cosim_code_error_lsb (COSIM_ERROR LSB).
 
 The drawn comparator (signoff/comparator.toml, SIGNOFF PASS) is clean in
 the kit's DRC deck, matches its schematic in LVS, and covers 4308 um^2
@@ -168,15 +172,15 @@ the step (doc/failures.rst, Whole converter). The same kind of stop, with a
 NaN on the idle comparator's tail, can hit the block runs of the model and
 the converter decks, so the command benches make a run that stops that way
 again with the step ceiling times 0.9, 0.8 and then 0.5, and say so in
-their logs. The system bench does not, because its decks take 12 to 20
-minutes each and both power figures must come from one setting.
+their logs. The system bench does so for its macro deck, about 5 minutes a
+run, and runs the controller deck, about 12 minutes, once.
 
 Each converter bench simulates the controller in one of these forms:
 
 | Bench | Controller |
 |---|---|
 | transfer, sine, trimmed | rtl/kotsar_ctrl.sv through d_cosim (Verilator), signals through kit buffers |
-| system | the RTL mapped to kit cells by flow/synth.tcl, simulated as transistors on a supply of its own, and beside it the routed netlist as kit cells with one capacitor a net from the flow's SPEF (tb/controller_power.sp) |
+| system | rtl/kotsar_ctrl.sv through d_cosim in the macro deck, and beside it the routed netlist as kit cells with one capacitor a net from the flow's SPEF (tb/controller_power.sp) |
 | model, and the model half of transfer, sine and trimmed | rtl/kotsar_ctrl.sv inside model/kotsar.sv (Icarus) |
 | logic, reset | rtl/kotsar_ctrl.sv in Icarus, inside the model for logic |
 | logic_routed, reset_routed | the routed netlist of the flow (build/flow/kotsar_ctrl_routed.v) with the kit's cell models, no delays |
@@ -285,20 +289,31 @@ function and reset with no cell delays, and timing is left to the flow's
 slack rows. `make logic` and `make logic-routed` run both benches outside
 signoff.
 
-The decision and taken flops of each bit sit behind a kit clock gate
-(sg13g2_lgcp_1, instantiated by hand because the kit marks it dont_use) that
-passes only the edge where the bit loads and the edge that ends the
-conversion, the output register behind another that passes only the load
-edge, and comp_clk comes from a third on the inverted clock. Nine flops stay
-on the free-running clock. Icarus and Verilator read the kit's
-sg13g2_stdcell.v and sg13g2_udp.v as libraries for the gates, and both
-syntheses keep the instances. The flow builds one unbalanced clock tree of
-sg13g2_buf_2 without dummy loads (CTS_ARGS in flow/config.mk), because a tree
-balanced against the gated flops put a chain of delay buffers on the
-free-running clock. OpenSTA times every gate's enable against the gate's own
-setup and hold at both corners with the derate. Two runs of the flow from a
-clean tree placed the same 203 cells with the same slack, and the flow bench
-prints the count of each run.
+Only the counter's two low bits run on the free-running clock. Every other
+flop sits behind a kit clock gate (sg13g2_lgcp_1, instantiated by hand
+because the kit marks it dont_use) that passes only the edges where its
+flops can change:
+
+| Gate | Flops | Edges passed in a conversion |
+|---|---|---|
+| count_gate | counter bits 3 and 2 | 4, where the low bits are 11 |
+| status_gate | reset synchronizer, sample, compare, valid | 3, and every edge while the synchronizer has not released |
+| gen_bit[k].gate | decision and taken flops of bit k | 2, where the bit loads and where the conversion ends |
+| code_gate | output register | 1, the load edge |
+| comp_gate | none, it makes comp_clk on the inverted clock | 10 |
+
+Icarus and Verilator read the kit's sg13g2_stdcell.v and sg13g2_udp.v as
+libraries for the gates, and both syntheses keep the instances. The flow
+builds one unbalanced clock tree of sg13g2_buf_1 without dummy loads on clk
+and on the output register's gated clock (CTS_ARGS in flow/config.mk),
+because a tree balanced against the gated flops put a chain of delay
+buffers on the free-running clock. The other gates drive their flops
+directly (flow/cts.tcl), because a tree there only adds buffers that toggle,
+and the flow bench counts max slew, capacitance and fanout violations to
+hold that within the Liberty's limits. OpenSTA times every gate's enable
+against the gate's own setup and hold at both corners with the derate. Two
+runs of the flow from a clean tree placed the same 179 cells with the same
+slack, and the flow bench prints the count of each run.
 
 The constraints leave the comparator 65 ns after the falling edge for
 comp_p (5 ns of comp_clk, the 50 ns decision limit and 10 ns for the SR
@@ -404,7 +419,7 @@ signoff/pending lists that as ci_time, with the attempts.
 | xschem/ | leaf schematics, MOS symbols with junction areas, xschemrc |
 | spice/ | kotsar.spice, the hand-written top above the leaf cells |
 | rtl/ | the conversion controller |
-| flow/ | flow.sh, config.mk and constraint.sdc for the stock OpenROAD flow, the Yosys script that maps the controller to kit cells for the system bench, routed_spice.tcl, which writes the routed netlist as kit cells, and wire_caps.py, which adds one capacitor a net from the flow's SPEF |
+| flow/ | flow.sh, config.mk and constraint.sdc for the stock OpenROAD flow, the Yosys script that maps the controller to kit cells for the SPICE top, routed_spice.tcl, which writes the routed netlist as kit cells, and wire_caps.py, which adds one capacitor a net from the flow's SPEF |
 | layout/ | comparator.tcl for Magic, the rule measurement and the layout snapshot |
 | tb/ | ngspice decks, the trim search, the block runs of the model parameters, the model benches and the code, decision and spectrum measurements |
 | tb/logic/ | the controller's self-checking bench, its reset test and their runner |
