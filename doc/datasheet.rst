@@ -6,7 +6,7 @@ ADC, delivered as a hard macro for IHP SG13G2. It runs from one 1.2 V supply
 and a 1.0 V reference and is meant to stay on in the sensor hub of a
 battery-powered device, where its power limit is 10 uW at typical. With
 the controller clock-gated and taken as routed, with its wire, the macro
-draws POWER_TOTAL uW at tt (see Power).
+draws 6.70 uW at tt (see Power).
 
 The inputs are sampled on the top plates of two binary capacitor arrays
 through bootstrapped switches. The first comparison is made with no
@@ -171,7 +171,7 @@ common modes. The source column says what was simulated:
      - whole macro with the logic as kit cells, which stops in ngspice
    * - power
      - at most 10 uW
-     - POWER_TOTAL
+     - 6.70
      -
      -
      - macro deck and routed controller, see Power
@@ -430,13 +430,13 @@ from its extraction, driven with the decisions of a busy input.
    * - Part
      - Power
    * - routed controller with its wire, one conversion
-     - POWER_LOGIC uW
+     - 4.42 uW
    * - vdd without the controller: samplers, drivers, comparator, input cells
-     - POWER_VDD uW
+     - 1.82 uW
    * - vref: DAC charge
-     - POWER_VREF uW
+     - 0.46 uW
    * - total
-     - POWER_TOTAL uW
+     - 6.70 uW
 
 The controller has 179 cells as routed, and OpenSTA with the typical
 Liberty puts it at 3.75 uW. Only two of its flops see every clock edge,
@@ -563,10 +563,10 @@ sign-off:
 - The trim step follows kT/q of the weak-inversion pair, so it runs from
   0.54 mV at slow to 1.26 mV at fast over the samples, against 0.7 to
   1.1 mV. Offset after trim stays within 0.55 mV at every corner.
-- The routed controller takes POWER_LOGIC uW against its 4 uW target, so
-  the macro's POWER_TOTAL uW is over its 6.5 uW target, though well inside
+- The routed controller takes 4.42 uW against its 4 uW target, so
+  the macro's 6.70 uW is over its 6.5 uW target, though well inside
   the 10 uW limit.
 - The conversion of the whole macro with the logic as transistors is not
   measured, because ngspice stops that deck. The same conversions with the
-  controller through d_cosim are within COSIM_ERROR LSB of a straight line.
+  controller through d_cosim are within 0.35 LSB of a straight line.
 - The sign-off run takes longer than its 30-minute aim in CI.

@@ -325,8 +325,8 @@ its row names the pending item that stands for it.
        mapped controller, and the drawn macro is over the limit until the
        controller is clock-gated and the row judged on what is routed.
      - The power row, judged on the routed controller with its wire since
-       the controller was clock-gated: POWER_TOTAL uW at tt, of which the
-       routed controller takes POWER_LOGIC uW (G1).
+       the controller was clock-gated: 6.70 uW at tt, of which the
+       routed controller takes 4.42 uW (G1).
    * - F2
      - The model read its leakage table linearly on a 0.1 V grid of plate
        voltage, where the off current falls by e every 40 mV or so. At fast
@@ -352,7 +352,7 @@ its row names the pending item that stands for it.
        ngspice at every setting tried, so it runs the controller through
        d_cosim with the routed controller's input buffers as loads. make
        signoff builds the routed netlist and its SPEF first.
-     - The power row, POWER_TOTAL uW. conversion_typical, which asks for the
+     - The power row, 6.70 uW. conversion_typical, which asks for the
        logic as transistors in the same run, stands unmeasured in the
        pending list (failure notes, System bench with the clock-gated
        controller). tests/test_system.py checks the sum, a missing or
@@ -381,8 +381,8 @@ its row names the pending item that stands for it.
        two flops on the free-running clock. Gates with eight loads or
        fewer drive their flops without a tree.
      - The rows power_logic and power_gated. The routed controller draws
-       POWER_LOGIC uW at tt with its wire (179 cells, 3.75 uW from OpenSTA at
-       the typical Liberty), and the macro POWER_TOTAL uW. The row
+       4.42 uW at tt with its wire (179 cells, 3.75 uW from OpenSTA at
+       the typical Liberty), and the macro 6.70 uW. The row
        logic_drv_violations holds the gates' direct drive within the
        Liberty's limits.
    * - G4

@@ -146,8 +146,8 @@ share and the codes of three conversions from reset. The controller deck
 (tb/controller_power.sp) simulates the routed controller as kit cells with
 one capacitor a net from the flow's 6_final.spef, driven through kit buffers
 with the decisions of a busy input. system.power_uw is the sum of those two
-transistor runs at tt, POWER_TOTAL uW against the 10 uW limit. The routed
-controller takes POWER_LOGIC uW of it, over its 4 uW target, so the macro is
+transistor runs at tt, 6.70 uW against the 10 uW limit. The routed
+controller takes 4.42 uW of it, over its 4 uW target, so the macro is
 over its 6.5 uW target as well.
 
 The macro deck with the mapped controller as kit cells stopped ngspice at
@@ -155,7 +155,7 @@ every setting tried (doc/failures.rst, System bench with the clock-gated
 controller). The specification's conversion_typical row asks for the logic
 as transistors in the same run, so it stands unmeasured in signoff/pending,
 and the macro deck's own code error is printed as
-system.cosim_code_error_lsb (COSIM_ERROR LSB).
+system.cosim_code_error_lsb (0.35 LSB).
 
 The drawn comparator (signoff/comparator.toml, SIGNOFF PASS) is clean in
 the kit's DRC deck, matches its schematic in LVS, and covers 4308 um^2
