@@ -124,7 +124,7 @@ set at -0.5 dBFS of that range.
 Performance
 -----------
 
-Every figure below comes from the CI run of commit a4133ce on a fresh clone
+Every figure below comes from the CI run of commit e8b58c8 on a fresh clone
 (`signoff run signoff/kotsar.toml` and `signoff/comparator.toml`), except
 where a model run is named. The corners are tt (1.2 V, 27 C), slow (ss,
 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
@@ -159,9 +159,9 @@ common modes. The source column says what was simulated:
      - extracted, 8 inputs
    * - conversion
      - at most 2 LSB
-     - 0.35
-     - 0.43
-     - 0.52
+     - 0.33
+     - 0.45
+     - 0.45
      - extracted, near-Nyquist sine
    * - conversion_typical
      - at most 2 LSB
@@ -237,13 +237,13 @@ common modes. The source column says what was simulated:
      - routed
    * - logic_setup_slack (ns)
      - at least 0
-     - 4.055 (at slow)
+     - 3.668 (at slow)
      -
      -
      - routed, 5% derate
    * - logic_hold_slack (ns)
      - at least 0
-     - 0.127 (at fast)
+     - 0.13 (at fast)
      -
      -
      - routed, 5% derate
@@ -346,7 +346,7 @@ common modes. The source column says what was simulated:
      - at most 2
      - 0
      - 1
-     - 0
+     - 1
      - extracted and model
    * - transfer_hd3 (dBc)
      - printed
@@ -394,15 +394,15 @@ conversions at 1.015 times the converter's range, after the trim task.
      - Missing codes
      - Run
    * - tt
-     - +0.30 LSB (code 182)
-     - -0.08 LSB (code 465)
+     - +0.30 LSB (code 253)
+     - +0.08 LSB (code 538)
      - 0
-     - model, nominal parameters, commit cee6471
+     - model, nominal parameters, commit e8b58c8
    * - fast
      - +0.46 LSB (code 255)
      - -0.43 LSB (code 127)
      - 0
-     - model, nominal parameters, commit d2ea2b7
+     - model, nominal parameters, commit e8b58c8
 
 .. image:: plots/model_linearity_tt.png
 
@@ -569,4 +569,6 @@ sign-off:
 - The conversion of the whole macro with the logic as transistors is not
   measured, because ngspice stops that deck. The same conversions with the
   controller through d_cosim are within 0.35 LSB of a straight line.
-- The sign-off run takes longer than its 30-minute aim in CI.
+- The sign-off run in CI took 28.8 minutes and 178 CPU minutes on eight
+  cores, inside its 30 minutes but without a quarter in hand, and over the
+  130 CPU minutes that a two-core machine would need.

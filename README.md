@@ -73,8 +73,8 @@ full-scale test tones are set at -0.5 dBFS of the measured range.
 
 ## Results
 
-Every figure below was made by the `.ci/run` of commit a4133ce on a fresh
-clone with an empty HOME on 2026-12-25, that is by `signoff run` of
+Every figure below was made by the `.ci/run` of commit e8b58c8 on a fresh
+clone with an empty HOME on 2026-12-26, that is by `signoff run` of
 signoff/kotsar.toml and signoff/comparator.toml; the per-corner values are
 from build/signoff/kotsar/spec/values.csv. The comparator is simulated from
 its extracted layout in every bench that uses it, and the sampler, DACs,
@@ -87,9 +87,9 @@ figures for an integrator, with the plots.
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | dc_linearity | at most 1.5 LSB | 0.41 | 0.45 | 0.46 | transfer |
-| conversion | at most 2 LSB | 0.35 | 0.43 | 0.52 | sine |
-| conversion_typical | at most 2 LSB | 0.35 (fitted gain 1.022) | | | system |
-| power | at most 10 uW | 7.27 (VDD 6.81, VREF 0.46) | | | system |
+| conversion | at most 2 LSB | 0.33 | 0.45 | 0.45 | sine |
+| conversion_typical | at most 2 LSB | not measured, listed | | | system |
+| power | at most 10 uW | 6.70 (controller 4.42, VDD 1.82, VREF 0.46) | | | system |
 | decision_time | at most 50 ns | 12.5 to 15.5 | 21.5 to 32.0 | 8.5 to 9.7 | decision, over 0, 0.25 and 0.5 V |
 | offset_trimmed | within 1.2 mV | -0.37 to 0.39 | -0.36 to 0.36 | -0.52 to 0.55 | trim, 20 samples |
 | offset_untrimmed | printed | -4.19 to 3.24 | -3.75 to 3.32 | -5.06 to 3.39 | trim, 20 samples (mV) |
@@ -97,11 +97,11 @@ figures for an integrator, with the plots.
 | sndr | at least 58 dB | 60.2 to 60.8 | 60.7 to 61.2 | 59.5 to 60.0 | model, 8 samples |
 | sndr_stretch | at least 60 dB | as sndr | as sndr | 59.5 to 60.0, missed | model, 8 samples |
 | model_agreement | at most 2 LSB | 1 | 1 | 1 | transfer |
-| logic_bench | 0 | 0 (72 codes checked) | | | logic (RTL) |
+| logic_bench | 0 | 0 (90 codes checked) | | | logic (RTL) |
 | logic_reset | 0 | 0 | | | reset (RTL) |
 | logic_routed | 0 | 0 | | | flow |
-| logic_setup_slack | at least 0 ns | 4.055 (slow) | | | flow |
-| logic_hold_slack | at least 0 ns | 0.127 (fast) | | | flow |
+| logic_setup_slack | at least 0 ns | 3.668 (slow) | | | flow |
+| logic_hold_slack | at least 0 ns | 0.13 (fast) | | | flow |
 
 The rows of our own hold the block targets and the review's findings.
 
@@ -127,10 +127,15 @@ The rows of our own hold the block targets and the review's findings.
 | transfer_hd3 | printed | -77.4 dBc | -71.6 dBc | -77.6 dBc |
 | trim_range_margin | printed | 8.1 to 15.9 mV | 5.7 to 11.6 mV | 9.8 to 19.2 mV |
 | system_gain | 0.9 to 1.05 | 1.022 | | |
-| sine_model_agreement | at most 2 LSB | 0 | 1 | 0 |
+| sine_model_agreement | at most 2 LSB | 0 | 1 | 1 |
 | sndr_nominal | at least 58 dB | 60.6 | 61.0 | 59.8 |
 | comparator_noise | at most 300 uV (estimate) | 184 | 148 | 243 |
 | logic_bench_routed, logic_reset_routed | 0 | 0, 0 | | |
+| logic_gate_setup_slack, logic_gate_hold_slack | at least 0 ns | 124.302 (slow), 0.15 (fast) | | |
+| logic_drv_violations | 0 | 0 | | |
+| power_logic | at most 4 uW | 4.42, missed | | |
+| power_gated | at most 6.5 uW | 6.70, missed | | |
+| cosim_code_error_lsb (system, printed) | | 0.35 | | |
 
 The missed rows stand in signoff/pending, and doc/failures.rst keeps their
 attempts and the analysis of the trim step, which follows kT/q of the
@@ -172,8 +177,8 @@ the step (doc/failures.rst, Whole converter). The same kind of stop, with a
 NaN on the idle comparator's tail, can hit the block runs of the model and
 the converter decks, so the command benches make a run that stops that way
 again with the step ceiling times 0.9, 0.8 and then 0.5, and say so in
-their logs. The system bench does so for its macro deck, about 5 minutes a
-run, and runs the controller deck, about 12 minutes, once.
+their logs. The system bench does so for its macro deck, 6.3 minutes a
+run in the CI run above, and runs the controller deck, 13.6 minutes, once.
 
 Each converter bench simulates the controller in one of these forms:
 
@@ -383,33 +388,34 @@ The PDK is IHP SG13G2 under PDK_ROOT.
 
 ## Run time
 
-Times of the `.ci/run` of commit a4133ce on a fresh clone with an empty
-HOME, on 2026-12-25, on one eight-core machine with other simulation runs
-beside it: 35.7 minutes of wall time and 168 minutes of CPU (user 165.9, sys
-2.0, from `time .ci/run`). Times vary from machine to machine by a third or
-more. The two configurations run side by side, signoff/kotsar.toml on every
-core with one ngspice thread a run and signoff/comparator.toml on two.
+Times of the `.ci/run` of commit e8b58c8 on a fresh clone with an empty
+HOME, on 2026-12-26, on one eight-core machine with nothing else running:
+28.8 minutes of wall time and 178 minutes of CPU (user 176.5, sys 1.9, from
+`time .ci/run`). Times vary from machine to machine by a third or more.
+`make test` took 1.5 minutes and the flow 1.0 minute before `signoff run`
+started. The two configurations run side by side, signoff/kotsar.toml on
+every core with one ngspice thread a run and signoff/comparator.toml on
+two.
 
 | Bench | Runs in `signoff run` | Minutes each |
 |---|---|---|
-| system | tt | 30.9, started at once |
-| transfer | 3 corners | 12.3 to 12.6 |
-| sine | 3 corners | 12.1 to 12.6 |
-| trimmed | 5 samples at tt | 4.0 to 5.2 |
-| model | 8 samples and the nominal run at 3 corners | 0.9 to 2.5 |
-| trim | 20 samples at 3 corners | 0.13 to 0.67 |
-| decision | 3 corners x 3 common modes | 0.25 to 0.38 |
-| sampler | 3 corners | 2.1 |
-| dac_settle | 3 corners | under 0.1 |
-| flow | once, two cores | 1.3 |
-| logic, reset and their routed runs | once each | under 0.1 |
-| faults of kotsar.toml | sampler, model and controller faults | 3.7 for the check, after the rows |
-| comparator.toml | DRC, LVS, decision, rules, 2 faults | 3.2 for the rows, 6.3 for the faults |
+| system | tt, two decks side by side | 13.6, started at once |
+| transfer | 3 corners | 11.0 to 11.5 |
+| sine | 3 corners | 10.9 to 11.6 |
+| trimmed | 5 samples at tt | 2.7 to 4.7 |
+| model | 8 samples and the nominal run at 3 corners | 1.0 to 1.7 |
+| trim | 20 samples at 3 corners | 0.19 to 0.77 |
+| decision | 3 corners x 3 common modes | 0.32 to 0.43 |
+| sampler | 3 corners | 2.4 |
+| dac_settle | 3 corners | 0.1 |
+| logic, reset and their routed runs, flow | once each | under 0.1 (the flow itself runs before, 1.0) |
+| faults of kotsar.toml | sampler, model and controller faults | 4.5 for the check, after the rows |
+| comparator.toml | DRC, LVS, decision, rules, 2 faults | 3.1 for the rows, 5.4 for the faults |
 
-The spec check of kotsar.toml took 30.9 minutes, the length of the system
-bench, and the faults 3.7 minutes after it, so the run is over its
-30-minute aim, and its CPU time is over the 130 minutes that a machine
-with two cores would need to stay under CI's 120-minute limit.
+The spec check of kotsar.toml took 21.7 minutes and its faults 4.5 minutes
+after it. The run is inside its 30 minutes but without the quarter in hand
+that a slower machine needs, and its CPU time is over the 130 minutes that
+a machine with two cores would need to stay under CI's 120-minute limit.
 signoff/pending lists that as ci_time, with the attempts.
 
 ## Files
