@@ -580,9 +580,10 @@ def with_ceiling(text, factor):
     return "\n".join(lines)
 
 
-def run_with_ceilings(deck, workdir, seconds=None):
+def run_with_ceilings(deck, workdir, seconds=None, ceilings=CEILINGS):
     """Batch runs of one deck, made again with a tighter ceiling while ngspice stops with "timestep too small".
 
+    ceilings are the factors tried in turn, (1.0,) for a deck run once.
     Returns the deck run last, its result (both streams in stdout) and the log
     text, which is also written beside the deck with a line for every rerun.
     """
@@ -590,7 +591,7 @@ def run_with_ceilings(deck, workdir, seconds=None):
     log = Path(workdir) / (deck.stem + ".log")
     text = deck.read_text()
     notes = []
-    for factor in CEILINGS:
+    for factor in ceilings:
         run = deck if factor == 1.0 else deck.with_name(f"{deck.stem}_ceiling{factor:g}.sp")
         if factor != 1.0:
             run.write_text(with_ceiling(text, factor))
@@ -600,10 +601,10 @@ def run_with_ceilings(deck, workdir, seconds=None):
         except subprocess.TimeoutExpired:
             raise BlockRunError(f"{run.name} took more than {seconds} s") from None
         log.write_text("".join(notes) + result.stdout)
-        if "timestep too small" not in result.stdout.lower() or factor == CEILINGS[-1]:
+        if "timestep too small" not in result.stdout.lower() or factor == ceilings[-1]:
             break
         notes.append(f"* {run.name} stopped with timestep too small; run again with the step ceiling "
-                     f"times {CEILINGS[CEILINGS.index(factor) + 1]:g}\n")
+                     f"times {ceilings[ceilings.index(factor) + 1]:g}\n")
         print(notes[-1].strip("* \n"), file=sys.stderr)
     return run, result, "".join(notes) + result.stdout
 

@@ -7,7 +7,6 @@ simulates the routed controller as kit-cell transistors with its wire.
 """
 
 import re
-import subprocess
 import sys
 import threading
 from pathlib import Path
@@ -63,24 +62,18 @@ def printed(log, names, deck):
 def run(deck, folder, paths, results, reruns):
     """Batch runs of a deck in a folder of its own.
 
-    The macro deck, four minutes on a core, is made again with a tighter step
-    ceiling if ngspice stops it with "timestep too small", as the converter
-    decks are. The controller deck takes a core for about 12 minutes, so it
-    runs once.
+    The macro deck, about six minutes on a core, is made again with a tighter
+    step ceiling if ngspice stops it with "timestep too small", as the
+    converter decks are. The controller deck takes a core for about 14
+    minutes, so it runs once.
     """
     try:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(model_params.SPICEINIT.format(osdi=paths["osdi"]))
         target = folder / deck.name
         target.write_text(assembled(deck, paths))
-        if reruns:
-            ran, result, log = model_params.run_with_ceilings(target, folder)
-        else:
-            ran = target
-            result = subprocess.run(["ngspice", "-b", target.name], cwd=folder, text=True,
-                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-            log = result.stdout
-            (folder / f"{target.stem}.log").write_text(log)
+        ceilings = model_params.CEILINGS if reruns else (1.0,)
+        ran, result, _ = model_params.run_with_ceilings(target, folder, ceilings=ceilings)
         last = result.stdout
         stop = STOP.search(last)
         if stop:

@@ -108,32 +108,19 @@ def test_worst_in_either_corner_order(flow):
     assert found["gate_hold_slack_ns"] == pytest.approx(0.186, abs=1e-6)
 
 
-def test_worst_setup_at_fast(flow):
-    edit(flow / "6_corners.rpt", "            4.378   slack (MET)", "            1.250   slack (MET)")
+# The case's worst slack of each check is at the other corner, so lowering
+# this one's must move the figure.
+@pytest.mark.parametrize("figure, case_line, lowered, expected", [
+    ("setup_slack_ns", "            4.378   slack (MET)", "            1.250   slack (MET)", 1.25),      # fast
+    ("hold_slack_ns", "            0.302   slack (MET)", "            0.050   slack (MET)", 0.05),       # slow
+    ("gate_setup_slack_ns", "          249.433   slack (MET)", "          120.250   slack (MET)", 120.25),  # fast
+    ("gate_hold_slack_ns", "            0.468   slack (MET)", "            0.050   slack (MET)", 0.05),  # slow
+])
+def test_worst_slack_at_the_other_corner(flow, figure, case_line, lowered, expected):
+    edit(flow / "6_corners.rpt", case_line, lowered)
     result = run(flow)
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["setup_slack_ns"] == pytest.approx(1.25, abs=1e-6)
-
-
-def test_worst_hold_at_slow(flow):
-    edit(flow / "6_corners.rpt", "            0.302   slack (MET)", "            0.050   slack (MET)")
-    result = run(flow)
-    assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["hold_slack_ns"] == pytest.approx(0.05, abs=1e-6)
-
-
-def test_worst_gate_setup_at_fast(flow):
-    edit(flow / "6_corners.rpt", "          249.433   slack (MET)", "          120.250   slack (MET)")
-    result = run(flow)
-    assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["gate_setup_slack_ns"] == pytest.approx(120.25, abs=1e-6)
-
-
-def test_worst_gate_hold_at_slow(flow):
-    edit(flow / "6_corners.rpt", "            0.468   slack (MET)", "            0.050   slack (MET)")
-    result = run(flow)
-    assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["gate_hold_slack_ns"] == pytest.approx(0.05, abs=1e-6)
+    assert figures(result.stdout)[figure] == pytest.approx(expected, abs=1e-6)
 
 
 # missing or garbled input

@@ -64,7 +64,7 @@ def test_a_deck_that_stops_fails_with_where(tmp_path, monkeypatch):
         returncode = 0
         stdout = log
 
-    monkeypatch.setattr(system.subprocess, "run", lambda *args, **kwargs: Done())
+    monkeypatch.setattr(system.model_params.subprocess, "run", lambda *args, **kwargs: Done())
     paths = {"header": "h", "netlist": "n", "stdcells": "s", "osdi": "o"}
     results = {}
     system.run(deck, tmp_path / "run", paths, results, False)
