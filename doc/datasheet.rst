@@ -124,7 +124,7 @@ set at -0.5 dBFS of that range.
 Performance
 -----------
 
-Every figure below comes from the CI run of commit e8b58c8 on a fresh clone
+Every figure below comes from the CI run of commit 6d0b3ca on a fresh clone
 (`signoff run signoff/kotsar.toml` and `signoff/comparator.toml`), except
 where a model run is named. The corners are tt (1.2 V, 27 C), slow (ss,
 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V, 85 C, passives bcs).
@@ -569,6 +569,6 @@ sign-off:
 - The conversion of the whole macro with the logic as transistors is not
   measured, because ngspice stops that deck. The same conversions with the
   controller through d_cosim are within 0.35 LSB of a straight line.
-- The sign-off run in CI took 28.8 minutes and 178 CPU minutes on eight
+- The sign-off run in CI took 26.7 minutes and 165 CPU minutes on eight
   cores, inside its 30 minutes but without a quarter in hand, and over the
   130 CPU minutes that a two-core machine would need.

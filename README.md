@@ -73,8 +73,9 @@ full-scale test tones are set at -0.5 dBFS of the measured range.
 
 ## Results
 
-Every figure below was made by the `.ci/run` of commit e8b58c8 on a fresh
-clone with an empty HOME on 2026-12-26, that is by `signoff run` of
+Every figure below was made by the `.ci/run` of commit 6d0b3ca on a fresh
+clone with an empty HOME on 2026-12-26 (the run of e8b58c8 the same day gave
+the same figures), that is by `signoff run` of
 signoff/kotsar.toml and signoff/comparator.toml; the per-corner values are
 from build/signoff/kotsar/spec/values.csv. The comparator is simulated from
 its extracted layout in every bench that uses it, and the sampler, DACs,
@@ -177,8 +178,8 @@ the step (doc/failures.rst, Whole converter). The same kind of stop, with a
 NaN on the idle comparator's tail, can hit the block runs of the model and
 the converter decks, so the command benches make a run that stops that way
 again with the step ceiling times 0.9, 0.8 and then 0.5, and say so in
-their logs. The system bench does so for its macro deck, 6.3 minutes a
-run in the CI run above, and runs the controller deck, 13.6 minutes, once.
+their logs. The system bench does so for its macro deck, 5.4 minutes a
+run in the CI run above, and runs the controller deck, 12.5 minutes, once.
 
 Each converter bench simulates the controller in one of these forms:
 
@@ -388,31 +389,31 @@ The PDK is IHP SG13G2 under PDK_ROOT.
 
 ## Run time
 
-Times of the `.ci/run` of commit e8b58c8 on a fresh clone with an empty
+Times of the `.ci/run` of commit 6d0b3ca on a fresh clone with an empty
 HOME, on 2026-12-26, on one eight-core machine with nothing else running:
-28.8 minutes of wall time and 178 minutes of CPU (user 176.5, sys 1.9, from
-`time .ci/run`). Times vary from machine to machine by a third or more.
-`make test` took 1.5 minutes and the flow 1.0 minute before `signoff run`
-started. The two configurations run side by side, signoff/kotsar.toml on
-every core with one ngspice thread a run and signoff/comparator.toml on
-two.
+26.7 minutes of wall time and 165 minutes of CPU (user 163.1, sys 1.7, from
+`time .ci/run`); the run of e8b58c8 the same day took 28.8 and 178. Times
+vary from machine to machine by a third or more. `make test` took 1.4
+minutes and the flow 0.9 minutes before `signoff run` started. The two
+configurations run side by side, signoff/kotsar.toml on every core with one
+ngspice thread a run and signoff/comparator.toml on two.
 
 | Bench | Runs in `signoff run` | Minutes each |
 |---|---|---|
-| system | tt, two decks side by side | 13.6, started at once |
-| transfer | 3 corners | 11.0 to 11.5 |
-| sine | 3 corners | 10.9 to 11.6 |
-| trimmed | 5 samples at tt | 2.7 to 4.7 |
-| model | 8 samples and the nominal run at 3 corners | 1.0 to 1.7 |
-| trim | 20 samples at 3 corners | 0.19 to 0.77 |
-| decision | 3 corners x 3 common modes | 0.32 to 0.43 |
-| sampler | 3 corners | 2.4 |
+| system | tt, two decks side by side | 12.5, started at once |
+| transfer | 3 corners | 9.7 to 10.7 |
+| sine | 3 corners | 9.8 to 10.7 |
+| trimmed | 5 samples at tt | 2.9 to 4.1 |
+| model | 8 samples and the nominal run at 3 corners | 0.9 to 1.4 |
+| trim | 20 samples at 3 corners | 0.18 to 0.75 |
+| decision | 3 corners x 3 common modes | 0.29 to 0.40 |
+| sampler | 3 corners | 2.0 to 2.1 |
 | dac_settle | 3 corners | 0.1 |
-| logic, reset and their routed runs, flow | once each | under 0.1 (the flow itself runs before, 1.0) |
+| logic, reset and their routed runs, flow | once each | under 0.1 (the flow itself runs before, 0.9) |
 | faults of kotsar.toml | sampler, model and controller faults | 4.5 for the check, after the rows |
-| comparator.toml | DRC, LVS, decision, rules, 2 faults | 3.1 for the rows, 5.4 for the faults |
+| comparator.toml | DRC, LVS, decision, rules, 2 faults | 2.9 for the rows, 4.8 for the faults |
 
-The spec check of kotsar.toml took 21.7 minutes and its faults 4.5 minutes
+The spec check of kotsar.toml took 19.8 minutes and its faults 4.5 minutes
 after it. The run is inside its 30 minutes but without the quarter in hand
 that a slower machine needs, and its CPU time is over the 130 minutes that
 a machine with two cores would need to stay under CI's 120-minute limit.
