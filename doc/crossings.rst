@@ -126,7 +126,7 @@ that already stands in signoff/pending for the sign-off corners.
      - 0.54 to 0.60
      - 0.40 to 0.45
      - 0.80 to 0.84
-   * - offset_trimmed (1.2 mV)
+   * - offset_trimmed (1.2 mV), nearer word
      - 0.10 to 0.45
      - -0.38 to -0.12
      - -0.26 to 0.20
@@ -234,14 +234,14 @@ five crossings, schematic). Its figures there replace the sampler's figures abov
      - 0.99
      - 23.1%
 
-Every sampler device stays within VDD + 5% and vlow within 10 mV over a
-hold at every crossing. The droop is still worst at fast_hot_low, where
-it was 0.75 and 2.63 LSB with the gate at vss. The on-resistance spread of
-47.6% at fast_hot_low comes from the droop case that tracks first after
-the bench's long hold from its operating point (395 ohm at 0.5 V, against
-358 ohm in the sweep). After such a hold at ff, 85 C and 1.08 V the boot
-capacitor holds 0.99 V, as the failure notes explain. Over the sweep alone
-the spread there is 35%.
+Every sampler device stays within VDD + 5% in steady conversion and vlow
+within 10 mV over a hold at every crossing. The droop is still worst at
+fast_hot_low, where it was 0.75 and 2.63 LSB with the gate at vss. The
+on-resistance spread of 47.6% at fast_hot_low comes from the droop case
+that tracks first after the bench's long hold from its operating point
+(395 ohm at 0.5 V, against 358 ohm in the sweep). After such a hold at ff,
+85 C and 1.08 V the boot capacitor holds 0.99 V, as the failure notes
+explain. Over the sweep alone the spread there is 35%.
 
 Common-mode edges
 -----------------

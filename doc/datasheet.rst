@@ -186,7 +186,7 @@ common modes. The source column says what was simulated:
      - -0.37 to 0.39
      - -0.36 to 0.36
      - -0.52 to 0.55
-     - extracted, 20 samples
+     - extracted, 20 samples, nearer of the two words either side of zero
    * - offset_untrimmed (mV)
      - printed
      - -4.19 to 3.24
@@ -368,7 +368,7 @@ inputs, and the decision time over common mode, from the same CI run:
 
 .. image:: plots/decision_time.png
 
-Offset before and after trim, 20 mismatch samples at each corner:
+Offset before and after trim (nearer word), 20 mismatch samples at each corner:
 
 .. image:: plots/trim_offset.png
 
@@ -496,9 +496,11 @@ whenever its plate is near 0 V, which is where a conversion walks the
 plates. vlow sits on a 3.2 pF capacitor. It stays tied to vss until a
 delayed copy of sample lets go, 10 to 40 ns after the switch opens, so the
 gate's charge goes to vss, and is then kicked below vss through a 76 fF
-capacitor, by 0.025 VDD, so that no device sees more than VDD + 5%. The
-kick halves the leakage at fast. The sampler's own figures are in the
-block table above (schematic, sampler bench).
+capacitor, by 0.025 VDD, so that no device sees more than VDD + 5% in
+steady conversion. The first tracking after power-up puts more than that
+across the switch for a few nanoseconds. The kick halves the leakage at
+fast. The sampler's own figures are in the block table above (schematic,
+sampler bench).
 
 After a hold of many microseconds at fast and hot with 1.08 V, such as a
 long reset, the boot capacitor sits at about 0.99 V, and the first tracking
@@ -513,13 +515,16 @@ tt, with words 15 and 16 half a step either side of the untrimmed offset.
 The production trim is the task in model/kotsar_trim.sv. With both inputs
 tied to vref/2 it makes one conversion for each trim bit, from the MSB
 down, and keeps the bit when the code is 512 or more, so five conversions
-find the word. The task holds the tester for eight conversions, about
-32 us: one that settles the shorted inputs, the five of the search and two
-with the chosen word, whose code it returns. The word is written to the
-trim pins and stays there. On transistors the word the task finds on the model leaves the code
-within one code of 512 in the trimmed bench (5 samples at tt). The range of
-15.5 steps covers the largest untrimmed offset of every sample with at
-least 5.7 mV to spare.
+find the word. The task keeps the largest word whose trip point lies below
+zero, so the offset it leaves lies between minus one trim step and zero.
+The tables give the nearer of the two words, which the task does not pick.
+The task holds the tester for eight conversions, about 32 us: one that
+settles the shorted inputs, the five of the search and two with the chosen
+word, whose code it returns. The word is written to the trim pins and
+stays there. On transistors the word the task finds on the model leaves
+the code within one code of 512 in the trimmed bench (5 samples at tt).
+The range of 15.5 steps covers the largest untrimmed offset of every
+sample with at least 5.7 mV to spare.
 
 Model
 -----
@@ -562,7 +567,8 @@ sign-off:
   against 30%.
 - The trim step follows kT/q of the weak-inversion pair, so it runs from
   0.54 mV at slow to 1.26 mV at fast over the samples, against 0.7 to
-  1.1 mV. Offset after trim stays within 0.55 mV at every corner.
+  1.1 mV. The offset that the production task leaves can therefore
+  approach one whole step (the steps reach 1.26 mV at fast).
 - The routed controller takes 4.42 uW against its 4 uW target, so
   the macro's 6.70 uW is over its 6.5 uW target, though well inside
   the 10 uW limit.

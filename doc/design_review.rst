@@ -36,8 +36,9 @@ fix now.
        3.5-sigma sample, and at fast a sign-only search leaves up to a whole
        1.5 mV step.
      - high
-     - Offset sigma at most 2.5 mV, step 0.7 to 1.1 mV everywhere, and the
-       search ends on the nearer of the two words that bracket zero.
+     - Offset sigma at most 2.5 mV and step 0.7 to 1.1 mV everywhere. The
+       production task keeps the lower of the two words that bracket zero,
+       and offset_trimmed reports the nearer one.
      - Row offset_trimmed over 20 samples at each corner, with
        offset_untrimmed printed beside it.
    * - R3
@@ -135,7 +136,8 @@ short runs beside the reading. D1 to D8 are its findings.
      - boot_n now reaches vin through MI (gated by sample_e) and MJ (gated
        by sample_d), which are both off before MB pulls it, so MB no longer
        draws on the input. MT, MB, MIP2, CS and MEP were resized and CQ
-       added on sample to keep every device within VDD + 5%.
+       added on sample to keep every device within VDD + 5% in steady
+       conversion.
      - Row sampler_bend at every corner (tt, slow and fast) and in the
        crossings, row sampler_stress_ratio at every corner, and the printed
        transfer.hd3_dbc.
@@ -407,3 +409,9 @@ its row names the pending item that stands for it.
      - To be drawn with both plates on vss and as dummy instances in the
        schematic, when the DAC is drawn.
      - cdac_layout in the pending list.
+   * - H1
+     - The first tracking after vdd and vref ramp up from 0 V puts over
+       VDD + 5% across the main switch (found after the third landing).
+     - low
+     - VDD + 5% stated for steady conversion only.
+     - No bench ramps the supply.

@@ -92,7 +92,7 @@ figures for an integrator, with the plots.
 | conversion_typical | at most 2 LSB | not measured, listed | | | system |
 | power | at most 10 uW | 6.70 (controller 4.42, VDD 1.82, VREF 0.46) | | | system |
 | decision_time | at most 50 ns | 12.5 to 15.5 | 21.5 to 32.0 | 8.5 to 9.7 | decision, over 0, 0.25 and 0.5 V |
-| offset_trimmed | within 1.2 mV | -0.37 to 0.39 | -0.36 to 0.36 | -0.52 to 0.55 | trim, 20 samples |
+| offset_trimmed | within 1.2 mV | -0.37 to 0.39 | -0.36 to 0.36 | -0.52 to 0.55 | trim, 20 samples, nearer word |
 | offset_untrimmed | printed | -4.19 to 3.24 | -3.75 to 3.32 | -5.06 to 3.39 | trim, 20 samples (mV) |
 | trim_code | at most 1 code | 0 to 1 | | | trimmed, 5 samples |
 | sndr | at least 58 dB | 60.2 to 60.8 | 60.7 to 61.2 | 59.5 to 60.0 | model, 8 samples |
